@@ -1,0 +1,77 @@
+artia offset calibration after reset
+.include $ROOT/cells/artia.spice
+
+* supply and reference ramp together
+Vdd vdd 0 pwl(0 0 50n 0 250n {vdd})
+Iref vdd iref pwl(0 0 50n 0 250n 50u)
+
+* dark photodiode
+Cpd_p inp 0 150f
+Cpd_n inn 0 150f
+
+* next stage
+Cload_p outp 0 100f
+Cload_n outn 0 100f
+
+Xartia vdd 0 iref inp inn outp outn clk cmp_en q sign d5 d4 d3 d2 d1 d0 artia
+
+* clock and reset through their source impedance
+Vclk_src clk_src 0 pulse(0 {vdd} 300n 0.5n 0.5n 24.5n 50n)
+Rclk clk_src clk 1k
+Vrst_src rst_src 0 pwl(0 0 760n 0 760.5n {vdd})
+Rrst rst_src rst_n 1k
+Crst rst_n 0 5f
+
+* calibration logic
+acal_in [clk rst_n q] [clk_d rst_n_d cmp_d] cal_adc
+.model cal_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+acal [cmp_d rst_n_d clk_d] [cmp_en_d done_d sign_d d5_d d4_d d3_d d2_d d1_d d0_d] cal_logic
+.model cal_logic d_cosim simulation="$ROOT/build/cosim/offset_calibration_cosim.so" delay=10p
+acal_out [cmp_en_d done_d sign_d d5_d d4_d d3_d d2_d d1_d d0_d] [cmp_en done sign d5 d4 d3 d2 d1 d0] cal_dac
+.model cal_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.1n t_fall=0.1n
+
+.control
+set num_threads=1
+save outp outn q clk cmp_en done sign d5 d4 d3 d2 d1 d0 xartia.vbp vdd
+tran 0.1n 1560n
+
+* offset with code zero, just before reset release
+let vdiff = v(outp) - v(outn)
+meas tran before_v avg vdiff from=650n to=750n
+let offset_before_mv = abs(before_v) * 1000
+print offset_before_mv
+
+* code after each decision
+let half = v(vdd) / 2
+let code_now = (v(d5) gt half) * 32 + (v(d4) gt half) * 16 + (v(d3) gt half) * 8 + (v(d2) gt half) * 4 + (v(d1) gt half) * 2 + (v(d0) gt half)
+let sign_now = v(sign) gt half
+let signed_code = code_now * (2 * sign_now - 1)
+meas tran code_edge4 find signed_code at=955n
+meas tran code_edge5 find signed_code at=1005n
+meas tran code_edge6 find signed_code at=1055n
+meas tran code_edge7 find signed_code at=1105n
+meas tran code_edge8 find signed_code at=1155n
+meas tran code_edge9 find signed_code at=1205n
+meas tran code_edge10 find signed_code at=1255n
+
+* logic finished by cycle 10
+meas tran supply_v find v(vdd) at=1000n
+let threshold = supply_v / 2
+meas tran done_at when v(done)=$&threshold rise=1
+let done_cycle = (done_at - 750n) / 50n
+print done_cycle
+
+* offset in cycle 16 after release
+meas tran after_v avg vdiff from=1510n to=1550n
+let offset_after_mv = abs(after_v) * 1000
+meas tran final_code find signed_code at=1540n
+print offset_after_mv
+
+* DAC bias settling after the supply ramp
+meas tran vbp_final find v(xartia.vbp) at=1500n
+let vbp_error = abs(v(xartia.vbp) - vbp_final)
+meas tran vbp_settled when vbp_error=5m fall=last
+let vbp_settle_us = (vbp_settled - 250n) * 1e6
+print vbp_settle_us
+.endc
+.end

@@ -1,0 +1,71 @@
+* bias
+.subckt bias vdd vss iref vbn vbc vcg vbp vbpc
+
+* reference diode, one fifth of a 250 uA sink unit
+XMref iref iref degref vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 50 uA at the sink units' density
+XRref degref vss vss sky130_fd_pr__res_high_po w=2 l=11.1 $ 2 kOhm, the units' 0.1 V degeneration
+XRflt iref vbn vss sky130_fd_pr__res_high_po w=2 l=60 $ 10 kOhm, filters the diode's noise with XCvbn
+XCvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, corner near 20 MHz
+
+* pmos mirror for the diode branches, 25 uA each
+XMsink1 pgate vbn degs1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ one tenth of a unit
+XRs1 degs1 vss vss sky130_fd_pr__res_high_po w=2 l=23.4 $ 4 kOhm
+XMpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ wide for low Vsg at ss_cold
+XMpcg vcg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ low vdsat, vcg reaches 1.6 V at ff_cold
+XMpbc vbc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ as XMpcg
+
+* cascode gate, sink drains held near 0.27 V
+XMbc vbc vbc sbc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ cascode density at one tenth
+XRbc sbc vss vss sky130_fd_pr__res_high_po w=2 l=65.3 $ 10.8 kOhm, splits the input headroom between sink and cascode
+XCvbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF decoupling
+
+* output path replica at one tenth
+* vcg sits one CG Vgs above the replica output, so the inputs follow the output
+* common mode and Rf carries almost no DC current at any corner.
+XRr1 vdd n1r vss sky130_fd_pr__res_high_po w=2 l=109.6 $ ten times R1
+XMr1 n1r vbn degr1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ CG current at one tenth
+XRd1 degr1 vss vss sky130_fd_pr__res_high_po w=2 l=23.4 $ 4 kOhm
+XM2r n2r n1r tailr vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.90 ad=2.90 ps=20.58 pd=20.58 $ one CS device at one tenth
+XRr2 vdd n2r vss sky130_fd_pr__res_high_po w=2 l=28.3 $ ten times R2
+XMr2 tailr vbn degr2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ half the tail at one tenth
+XRd2 degr2 vss vss sky130_fd_pr__res_high_po w=2 l=6.98 $ 1.33 kOhm
+XM3r vdd n2r outr vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ follower at one tenth
+XMr3 outr vbn degr3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 75 uA, the follower's 50 uA plus the XM1d current
+XRd3 degr3 vss vss sky130_fd_pr__res_high_po w=2 l=6.98 $ 1.33 kOhm
+
+* common-gate replica diode on the replica output
+XM1d vcg vcg outr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ CG density at one tenth
+XCvcg vcg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, holds the CG gates at AC ground
+
+* DAC reference, eight unit sources over a low-voltage cascode
+XMdac vbp vbn degdac vss sky130_fd_pr__nfet_01v8 w=2.88 l=0.5 as=0.84 ad=0.84 ps=6.34 pd=6.34 $ 9 uA, eight DAC units
+XRdac degdac vss vss sky130_fd_pr__res_high_po w=2 l=67.1 $ 11.1 kOhm
+XMdt vbpc vdd vbp vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ triode, sets vbpc a few tens of mV above vbp
+XMds0 refmid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ DAC source unit
+XMds1 refmid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ DAC source unit
+XMds2 refmid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ DAC source unit
+XMds3 refmid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ DAC source unit
+XMds4 refmid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ DAC source unit
+XMds5 refmid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ DAC source unit
+XMds6 refmid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ DAC source unit
+XMds7 refmid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ DAC source unit
+XMdc0 vbpc vbpc refmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ DAC cascode unit
+XMdc1 vbpc vbpc refmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ DAC cascode unit
+XMdc2 vbpc vbpc refmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ DAC cascode unit
+XMdc3 vbpc vbpc refmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ DAC cascode unit
+XMdc4 vbpc vbpc refmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ DAC cascode unit
+XMdc5 vbpc vbpc refmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ DAC cascode unit
+XMdc6 vbpc vbpc refmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ DAC cascode unit
+XMdc7 vbpc vbpc refmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ DAC cascode unit
+XCvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF to vdd, so vbp rides the supply with the DAC sources
+XCvbpc vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as XCvbp
+
+* wire estimates until the block is drawn
+Cw_pgate pgate vss 3f
+Cw_n1r n1r vss 3f
+Cw_n2r n2r vss 3f
+Cw_tailr tailr vss 2f
+Cw_outr outr vss 3f
+Cw_refmid refmid vss 2f
+
+.ends bias
