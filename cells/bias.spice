@@ -57,8 +57,8 @@ XMdc4 vbpc vbpc refmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12
 XMdc5 vbpc vbpc refmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ DAC cascode unit
 XMdc6 vbpc vbpc refmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ DAC cascode unit
 XMdc7 vbpc vbpc refmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ DAC cascode unit
-XCvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF to vdd, so vbp rides the supply with the DAC sources
-XCvbpc vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as XCvbp
+XCvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF to vdd; the DAC gates add 2.4 pF, and more would slow the 9 uA start-up slew
+XCvbpc vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF to vdd for the cascode gates
 
 * wire estimates until the block is drawn
 Cw_pgate pgate vss 3f

@@ -48,9 +48,11 @@ column.
        10 degrees at ss_cold.
      - serious
      - The phantom zero is placed for a typical margin well above 65 degrees.
-       The sweep of Cf at 0.8, 1 and 1.25 times its value at the corners and
-       crossings is not run yet and stands on the pending list.
-     - ``tia_loop`` at the four corners prints ``pm_deg``
+       ``tia_loop`` repeats the loop with Cf at 0.8, 1 and 1.25 times its
+       value and prints the smallest margin as ``pm_cf_spread_deg``, which
+       the project row ``pm_cf_spread`` holds above 57 degrees. The
+       crossings are not run yet and stand on the pending list.
+     - ``tia_loop`` at the four corners, rows pm and pm_cf_spread
    * - 5
      - After a dark trim the zero level sits on a 0 V threshold, so the error
        count would depend on the sign of the residual offset.
@@ -93,7 +95,10 @@ column.
        of the supply ramp trims with a weak DAC.
      - minor
      - Reset is released 0.5 us after the supply ramp in every testbench, and
-       the calibration testbench prints ``vbp_settle_us``.
+       the calibration testbench prints ``vbp_settle_us``, the time from the
+       end of the ramp until vbp stays within 5 mV. It reached 0.68 us at
+       ss_cold, before the first DAC trial 0.70 us after the ramp, so the
+       margin is small.
      - ``calibration``
    * - 11
      - A cascoded input sink can take half of the noise power, and noise

@@ -27,4 +27,38 @@ PMOS mirror in the bias at ss_cold
 
 The PMOS diode that feeds the vcg and vbc branches (W 4, L 1 at 25 uA) needed
 about 1.3 V of Vsg at ss_cold and pushed its NMOS sink to -19 mV of margin.
-The PMOS mirror devices were widened to W 16.
+Widened to W 16, the mirror output that feeds vcg then kept only 34 mV at
+ff_cold, where vcg sits at 1.6 V under a 1.89 V supply. The three PMOS mirror
+devices are now W 48, which keeps every margin above 50 mV.
+
+Dummy path of the DAC with PMOS switches only
+---------------------------------------------
+
+A DAC whose unselected path was tied to the other input through an idle PMOS
+switch left the two inputs with capacitances to vdd that differed by 18 fF at
+full scale, which turns supply ripple into a differential signal. With no
+current, the PMOS threshold (0.8 to 1.0 V at ss) is above the input level of
+0.45 to 0.9 V, so the dummy node floated. Each dummy node now reaches its
+input through a minimum NMOS pass device, and the dummy cascode counts were
+set in simulation to balance the real path. The pass device stops conducting
+at ss, 1.71 V and -20 C with the inputs above about 0.7 V. The amplifier
+inputs sit near 0.48 V there, so normal operation is not affected.
+
+Comparator at a high input common mode
+--------------------------------------
+
+At ss_cold the PMOS-input comparator needs 5.3 ns to decide at a 0.75 V input
+common mode and makes no decision at 0.9 V, because the pair then has only
+0.81 V of source-gate voltage against a threshold near 1.0 V. The amplifier
+outputs sit at 0.48 V at ss_cold and reach 0.78 V only at ff_cold, where the
+comparator is fast, so the design was kept. The testbench ``comparator``
+checks the decision time at 0.65 V at every corner.
+
+Slow DAC bias after the supply ramp
+-----------------------------------
+
+The first calibration run showed vbp settling to within 5 mV 0.68 us after
+the supply ramp at ss_cold, against 0.70 us until the first DAC trial. The
+9 uA reference slews vbp down from the supply through 1 pF of decoupling and
+2.4 pF of DAC gate capacitance. The decoupling capacitor was cut to 0.2 pF,
+which brought the settling time to 0.50 us at ss_cold.
