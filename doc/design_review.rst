@@ -96,9 +96,9 @@ column.
      - minor
      - Reset is released 0.5 us after the supply ramp in every testbench, and
        the calibration testbench prints ``vbp_settle_us``, the time from the
-       end of the ramp until vbp stays within 5 mV. It reached 0.68 us at
-       ss_cold, before the first DAC trial 0.70 us after the ramp, so the
-       margin is small.
+       end of the ramp until vbp stays within 5 mV. Its decoupling to vdd was
+       cut to 0.2 pF, and in ``signoff run signoff/artia.toml`` the worst
+       sample settled in 0.52 us, against 0.70 us until the first DAC trial.
      - ``calibration``
    * - 11
      - A cascoded input sink can take half of the noise power, and noise

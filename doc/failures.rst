@@ -61,4 +61,4 @@ The first calibration run showed vbp settling to within 5 mV 0.68 us after
 the supply ramp at ss_cold, against 0.70 us until the first DAC trial. The
 9 uA reference slews vbp down from the supply through 1 pF of decoupling and
 2.4 pF of DAC gate capacitance. The decoupling capacitor was cut to 0.2 pF,
-which brought the settling time to 0.50 us at ss_cold.
+which brought the settling time to 0.50 us in ``calibration`` at ss_cold without mismatch.

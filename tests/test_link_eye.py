@@ -108,3 +108,30 @@ def test_script_exits_nonzero_without_waveform(tmp_path):
     assert run.returncode != 0
     assert "missing" in run.stderr
     assert "eye_mv" not in run.stdout
+
+
+def test_prbs7_repeats_every_127_bits():
+    bits = prbs.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert max(sum(1 for _ in run) for run in _runs(bits[:127])) == 7
+
+
+def _runs(bits):
+    run = [bits[0]]
+    for bit in bits[1:]:
+        if bit == run[-1]:
+            run.append(bit)
+        else:
+            yield run
+            run = [bit]
+    yield run
+
+
+def test_committed_stimulus_matches_its_generator(tmp_path):
+    fresh = tmp_path / "prbs7.spice"
+    subprocess.run([sys.executable, os.path.join(ROOT, "benches", "prbs.py"), str(fresh)],
+                   check=True, capture_output=True)
+    committed = os.path.join(ROOT, "benches", "prbs7.spice")
+    with open(committed) as handle:
+        assert fresh.read_text() == handle.read()

@@ -43,7 +43,7 @@ Every figure below comes from `signoff run signoff/artia.toml` on the
 schematic netlists with estimated wire loads, at the corners tt (1.80 V,
 27 C), ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V,
 -20 C), with 30 mismatch samples a corner for supply rejection and 10 for the
-calibration. No block is drawn yet, so the rows that the specification sets on
+calibration. The last four rows are the project's own. No block is drawn yet, so the rows that the specification sets on
 the extracted core are met on the schematic only and stay open.
 
 | Row | Limit | Worst | Where | Testbench |
@@ -51,13 +51,17 @@ the extracted core are met on the schematic only and stay open.
 | Transimpedance at 1 MHz | 63 to 67 dBOhm | 63.4 to 66.6 dBOhm | ff_cold, ss_hot | tia_ac |
 | -3 dB bandwidth, 150 fF per input | at least 300 MHz | 1005 MHz | ss_hot | tia_ac |
 | Loop phase margin | at least 55 deg | 72.3 deg | ss_cold | tia_loop |
-| Input-referred noise, 1 to 300 MHz | at most 200 nA | 118 nA | ff_cold | tia_noise |
-| Supply to differential output | at most -20 dB | -32.2 dB | ss_cold, sample 26 | tia_psrr |
+| Input-referred noise, 1 to 300 MHz | at most 200 nA | 119 nA | ff_cold | tia_noise |
+| Supply to differential output | at most -20 dB | -31.5 dB | ss_cold, sample 14 | tia_psrr |
 | Offset after calibration | at most 10 mV | 5.69 mV | ss_hot, sample 7 | calibration |
 | Offset before calibration | reported | 11.2 mV | 40 samples | calibration |
 | Power, reference included | at most 11 mW | 5.95 mW | tt | link |
 | PRBS7 eye at 400 Mb/s | at least 45 mV | 87.6 mV | tt | link |
 | Bit errors | 0 | 0 | every corner | link |
+| Phase margin, Cf at 0.8 to 1.25 times | at least 57 deg | 66.0 deg | ss_cold | tia_loop |
+| Saturation margin, vds - vdsat | at least 50 mV | 55 mV | ff_cold | tia_ac |
+| Comparator decision, 0.5 mV | at most 5 ns | 2.6 ns | ss_cold | comparator |
+| DAC step | 1.0 to 1.25 uA | 1.119 to 1.124 uA | all corners | offset_dac |
 
 The Python model, the logic's own testbench and OpenROAD flow, the layout of
 tia_core and the planted faults are not built yet. `signoff/pending` lists
