@@ -12,6 +12,8 @@ tran 0.05n 1940n
 meas tran supply_v find v(vdd) at=1000n
 let threshold = supply_v / 2
 meas tran done_at when v(done)=$&threshold rise=1
+let done_cycle = (done_at - 750n) / 50n
+print done_cycle
 
 * power over the pattern, reference included
 let supply_power = -v(vdd) * i(vdd)

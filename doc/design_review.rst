@@ -23,7 +23,8 @@ column.
      - serious
      - The bench is ``calibration`` and prints ``offset_after_mv`` and
        ``offset_before_mv``, the locked names.
-     - ``signoff run signoff/artia.toml``, row offset_after
+     - ``signoff run signoff/artia.toml``, rows offset_after and
+       calibration_done
    * - 2
      - Zt = 2 Rf T/(1+T): a loop gain of 7 puts Zt over 67 dBOhm at ss_hot,
        and 3 puts it under 63 dBOhm at ff_cold, because Rf alone moves
