@@ -16,27 +16,29 @@ corners is now the bottom sink at ff_cold.
 Tail and replica tail at ss_hot
 -------------------------------
 
-With res_high_po at its high corner and 105 C, R1 grows by about 19 %, so its
-drop rose to 0.585 V and left the CS tail and its replica in the bias with
--6 mV and -29 mV of margin. R1 was cut to a 0.45 V drop at tt and the CS pair
+``tia_ac`` at ss_hot left the CS tail and its replica in the bias with -6 mV
+and -29 mV of margin. With res_high_po at its high corner and 105 C, R1 grows
+by about 19 %, and an operating-point deck run outside the repository put its
+drop at 0.585 V. R1 was cut to a 0.45 V drop at tt and the CS pair
 widened from W 60 to W 100, which lowers its Vgs and restores the loop gain
 lost with R1.
 
 PMOS mirror in the bias at ss_cold
 ----------------------------------
 
-The PMOS diode that feeds the vcg and vbc branches (W 4, L 1 at 25 uA) needed
-about 1.3 V of Vsg at ss_cold and pushed its NMOS sink to -19 mV of margin.
-Widened to W 16, the mirror output that feeds vcg then kept only 34 mV at
-ff_cold, where vcg sits at 1.6 V under a 1.89 V supply. The three PMOS mirror
+In ``tia_ac`` at ss_cold, the PMOS diode that feeds the vcg and vbc branches
+(W 4, L 1 at 25 uA) pushed its NMOS sink to -19 mV of margin, because it
+needed a Vsg near 1.3 V. Widened to W 16, the mirror output that feeds vcg
+then kept only 34 mV in ``tia_ac`` at ff_cold, where vcg sits at 1.6 V under a 1.89 V supply. The three PMOS mirror
 devices are now W 48, which keeps every margin above 50 mV.
 
 Dummy path of the DAC with PMOS switches only
 ---------------------------------------------
 
-A DAC whose unselected path was tied to the other input through an idle PMOS
-switch left the two inputs with capacitances to vdd that differed by 18 fF at
-full scale, which turns supply ripple into a differential signal. With no
+In AC runs of the DAC alone, made outside the repository with the supply
+driven, a DAC whose unselected path was tied to the other input through an
+idle PMOS switch left the two inputs with capacitances to vdd that differed
+by 18 fF at full scale, which turns supply ripple into a differential signal. With no
 current, the PMOS threshold (0.8 to 1.0 V at ss) is above the input level of
 0.45 to 0.9 V, so the dummy node floated. Each dummy node now reaches its
 input through a minimum NMOS pass device, and the dummy cascode counts were
@@ -47,8 +49,9 @@ inputs sit near 0.48 V there, so normal operation is not affected.
 Comparator at a high input common mode
 --------------------------------------
 
-At ss_cold the PMOS-input comparator needs 5.3 ns to decide at a 0.75 V input
-common mode and makes no decision at 0.9 V, because the pair then has only
+Runs of the comparator testbench outside the repository, with its input
+common mode moved, showed that at ss_cold the PMOS-input comparator needs
+5.3 ns to decide at a 0.75 V input common mode and makes no decision at 0.9 V, because the pair then has only
 0.81 V of source-gate voltage against a threshold near 1.0 V. The amplifier
 outputs sit at 0.48 V at ss_cold and reach 0.78 V only at ff_cold, where the
 comparator is fast, so the design was kept. The testbench ``comparator``
@@ -57,8 +60,10 @@ checks the decision time at 0.65 V at every corner.
 Slow DAC bias after the supply ramp
 -----------------------------------
 
-The first calibration run showed vbp settling to within 5 mV 0.68 us after
-the supply ramp at ss_cold, against 0.70 us until the first DAC trial. The
+The first ``signoff run signoff/artia.toml`` showed vbp settling to within 5 mV 0.68 us after
+the supply ramp in the worst ss_cold sample of ``calibration``, against 0.70 us until the first DAC trial. The
 9 uA reference slews vbp down from the supply through 1 pF of decoupling and
 2.4 pF of DAC gate capacitance. The decoupling capacitor was cut to 0.2 pF,
-which brought the settling time to 0.50 us in ``calibration`` at ss_cold without mismatch.
+which brought the settling time to 0.50 us in ``calibration`` at ss_cold
+without mismatch, and to 0.52 us in the worst sample of the next
+``signoff run``.
