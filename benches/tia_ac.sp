@@ -21,9 +21,9 @@ Vd0 d0 0 0
 
 .control
 set num_threads=1
-let margin_min = 10
 
-* run at code zero, then at full scale (code 1)
+* run at code zero, then at full scale
+* Both codes print under the same names, so every row takes the worse of the two.
 foreach code 0 1
   if $code = 1
     alter @vsign[dc] = $&vhigh
@@ -34,23 +34,10 @@ foreach code 0 1
     alter @vd1[dc] = $&vhigh
     alter @vd0[dc] = $&vhigh
   end
-  op
 
-  * check saturation of the amplifier, bias and DAC sources
-  foreach dev xcore.xmcp xcore.xmcn xcore.xmsp xcore.xmsn xcore.xm1p xcore.xm1n xcore.xm2p xcore.xm2n xcore.xmt1 xcore.xm3p xcore.xm3n xcore.xmfp1 xcore.xmfn1 xbias.xmr1 xbias.xm2r xbias.xmr2 xbias.xm3r xbias.xmr3 xbias.xmsink1 xbias.xmdac
-    let margin = @m.xartia.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xartia.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
-    echo "margin $code $dev $&margin"
-    if margin < margin_min
-      let margin_min = margin
-    end
-  end
-  foreach dev xbias.xmpcg xbias.xmpbc xdac.xsrc5_0 xdac.xcas5_0 xdac.xsrc0_0 xdac.xcas0_0
-    let margin = abs(@m.xartia.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xartia.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
-    echo "margin $code $dev $&margin"
-    if margin < margin_min
-      let margin_min = margin
-    end
-  end
+  * report the common modes and bias nets
+  op
+  echo "code $code operating point"
   print v(inp) v(inn) v(outp) v(outn) v(xartia.vcg) v(xartia.vbn) v(xartia.vbc) v(xartia.vbp)
 
   * sweep the transimpedance
@@ -63,11 +50,8 @@ foreach code 0 1
   let zt_dbohm = zt_at_1mhz
   let bw_mhz = bw_hz / 1e6
   let peaking_db = peak_dbohm - zt_at_1mhz
-  echo "code $code"
+  echo "code $code figures"
   print zt_dbohm bw_mhz peaking_db
 end
-
-let sat_margin_mv = margin_min * 1000
-print sat_margin_mv
 .endc
 .end

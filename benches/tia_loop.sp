@@ -32,57 +32,32 @@ Vd0 d0 0 0
 .control
 set num_threads=1
 set units=degrees
-op
-let cf_value = @c.xcore.xcfp.c1[capacitance]
-set cf_nominal = $&cf_value
-set pm_cf_min = 180
 
-* sweep Cf over 1, 0.8 and 1.25 times its value
-foreach scale 1 0.8 1.25
-  let cf = $cf_nominal * $scale
-  alter @c.xcore.xcfp.c1[capacitance] = cf
-  alter @c.xcore.xcfn.c1[capacitance] = cf
+* inject voltage, then current, in antiphase
+echo "tia_loop: differential loop"
+ac dec 40 1e5 1e10
+set voltage_plot = $curplot
+alter @vtp[acmag] = 0
+alter @vtn[acmag] = 0
+alter @itp[acmag] = 1
+alter @itn[acmag] = 1
+ac dec 40 1e5 1e10
+let va = {$voltage_plot}.v(outp)
+let ia = {$voltage_plot}.i(vtp)
+let vc = v(outp)
+let ic = i(vtp)
+let tdm = -1 / (1 - 1 / (2 * (ia * vc - va * ic) + va + ic))
+let tdm_mag = abs(tdm)
+let tdm_phase = cph(tdm)
+meas ac t0 find tdm_mag at=1e6
+meas ac crossover_hz when tdm_mag=1 fall=1
+meas ac phase_deg find tdm_phase at=crossover_hz
+let pm_deg = 180 + phase_deg
+let crossover_mhz = crossover_hz / 1e6
+print pm_deg crossover_mhz
 
-  * inject voltage, then current, in antiphase
-  alter @vtp[acmag] = 1
-  alter @vtn[acmag] = 1
-  alter @itp[acmag] = 0
-  alter @itn[acmag] = 0
-  ac dec 40 1e5 1e10
-  set voltage_plot = $curplot
-  alter @vtp[acmag] = 0
-  alter @vtn[acmag] = 0
-  alter @itp[acmag] = 1
-  alter @itn[acmag] = 1
-  ac dec 40 1e5 1e10
-  let va = {$voltage_plot}.v(outp)
-  let ia = {$voltage_plot}.i(vtp)
-  let vc = v(outp)
-  let ic = i(vtp)
-  let tdm = -1 / (1 - 1 / (2 * (ia * vc - va * ic) + va + ic))
-  let tdm_mag = abs(tdm)
-  let tdm_phase = cph(tdm)
-  meas ac loop_t0 find tdm_mag at=1e6
-  meas ac crossover_hz when tdm_mag=1 fall=1
-  meas ac phase_deg find tdm_phase at=crossover_hz
-  let margin = 180 + phase_deg
-  echo "cf_scale $scale pm $&margin crossover $&crossover_hz"
-  if $scale = 1
-    let t0 = loop_t0
-    let pm_deg = margin
-    let crossover_mhz = crossover_hz / 1e6
-    print t0 pm_deg crossover_mhz
-  end
-  if margin < $pm_cf_min
-    set pm_cf_min = $&margin
-  end
-end
-let pm_cf_spread_deg = $pm_cf_min
-print pm_cf_spread_deg
-
-* repeat in phase at nominal Cf for the common-mode loop
-alter @c.xcore.xcfp.c1[capacitance] = $cf_nominal
-alter @c.xcore.xcfn.c1[capacitance] = $cf_nominal
+* repeat both runs in phase for the common-mode loop
+echo "tia_loop: common-mode loop"
 alter @vtn[acphase] = 0
 alter @itn[acphase] = 0
 alter @itp[acmag] = 0

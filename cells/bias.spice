@@ -14,27 +14,35 @@ XMpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 as=13.92 ad=13.92 ps=9
 XMpcg vcg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ low vdsat, vcg reaches 1.6 V at ff_cold
 XMpbc vbc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ as XMpcg
 
-* cascode gate, sink drains held near 0.27 V
-XMbc vbc vbc sbc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ cascode density at one tenth
-XRbc sbc vss vss sky130_fd_pr__res_high_po w=2 l=65.3 $ 10.8 kOhm, splits the input headroom between sink and cascode
+* cascode gate over a copy of the sink degeneration
+* The diode runs at eleven times the input cascode's density, so vbc sits one
+* cascode overdrive above the sink's degenerated source and tracks both the
+* resistor corner and the device corner.
+XMbc vbc vbc sbc vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 as=0.21 ad=0.21 ps=2.02 pd=2.02 $ 25 uA at eleven times the XMcp density
+XRbc sbc vss vss sky130_fd_pr__res_high_po w=2 l=23.4 $ 4 kOhm, 0.1 V as the sink degeneration
 XCvbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF decoupling
 
-* output path replica at one tenth
+* output path replica
 * vcg sits one CG Vgs above the replica output, so the inputs follow the output
-* common mode and Rf carries almost no DC current at any corner.
-XRr1 vdd n1r vss sky130_fd_pr__res_high_po w=2 l=109.6 $ ten times R1
-XMr1 n1r vbn degr1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ CG current at one tenth
-XRd1 degr1 vss vss sky130_fd_pr__res_high_po w=2 l=23.4 $ 4 kOhm
-XM2r n2r n1r tailr vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.90 ad=2.90 ps=20.58 pd=20.58 $ one CS device at one tenth
-XRr2 vdd n2r vss sky130_fd_pr__res_high_po w=2 l=28.3 $ ten times R2
-XMr2 tailr vbn degr2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ half the tail at one tenth
-XRd2 degr2 vss vss sky130_fd_pr__res_high_po w=2 l=6.98 $ 1.33 kOhm
-XM3r vdd n2r outr vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ follower at one tenth
-XMr3 outr vbn degr3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 75 uA, the follower's 50 uA plus the XM1d current
-XRd3 degr3 vss vss sky130_fd_pr__res_high_po w=2 l=6.98 $ 1.33 kOhm
+* common mode and Rf carries almost no DC current at any corner. Stage 1 is
+* copied at full current, which avoids a 125 kOhm load, the CS stage at one seventh
+* with a whole 10 um finger, as in the pair, and the follower at one tenth.
+XRr1a vdd r1ra vss sky130_fd_pr__res_high_po w=2 l=16.92 $ copy of R1
+XRr1b r1ra r1rb vss sky130_fd_pr__res_high_po w=2 l=16.92
+XRr1c r1rb r1rc vss sky130_fd_pr__res_high_po w=2 l=16.92
+XRr1d r1rc n1r vss sky130_fd_pr__res_high_po w=2 l=16.92
+XMr1 n1r vbn degr1 vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.5 nf=2 as=1.86 ad=1.86 ps=13.96 pd=13.96 $ 40 uA, as the input sink
+XRd1 degr1 vss vss sky130_fd_pr__res_high_po w=2 l=14.15 $ 2.5 kOhm
+XM2r n2r n1r tailr vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.90 ad=2.90 ps=20.58 pd=20.58 $ one finger of a CS device
+XRr2 vdd n2r vss sky130_fd_pr__res_high_po w=4 l=28.0 $ 2.38 kOhm, seven times R2
+XMr2 tailr vbn degr2 vss sky130_fd_pr__nfet_01v8 w=57.2 l=0.5 nf=4 as=8.29 ad=8.29 ps=59.52 pd=59.52 $ 179 uA, one seventh of a CS device's current
+XRd2 degr2 vss vss sky130_fd_pr__res_high_po w=2 l=2.22 $ 560 Ohm
+XM3r vdd n2r outr vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 as=1.74 ad=1.74 ps=13.16 pd=13.16 $ follower at one tenth
+XMr3 outr vbn degr3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=2 as=4.64 ad=4.64 ps=33.16 pd=33.16 $ 100 uA, the follower's 75 uA plus the XM1d current
+XRd3 degr3 vss vss sky130_fd_pr__res_high_po w=2 l=4.92 $ 1 kOhm
 
 * common-gate replica diode on the replica output
-XM1d vcg vcg outr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ CG density at one tenth
+XM1d vcg vcg outr vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 as=2.18 ad=2.18 ps=15.58 pd=15.58 $ 25 uA at the CG density
 XCvcg vcg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, holds the CG gates at AC ground
 
 * DAC reference, eight unit sources over a low-voltage cascode
