@@ -5,7 +5,7 @@ artia offset calibration after reset
 .control
 set num_threads=1
 save outp outn q clk cmp_en done sign d5 d4 d3 d2 d1 d0 xartia.vbp vdd
-tran 0.1n 1560n
+tran 0.5n 1560n
 
 * offset with code zero, just before reset release
 let vdiff = v(outp) - v(outn)

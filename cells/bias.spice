@@ -42,7 +42,7 @@ XMr3 outr vbn degr3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=2 as=4.64 ad=4.64 
 XRd3 degr3 vss vss sky130_fd_pr__res_high_po w=2 l=4.92 $ 1 kOhm
 
 * common-gate replica diode on the replica output
-XM1d vcg vcg outr vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 as=2.18 ad=2.18 ps=15.58 pd=15.58 $ 25 uA at the CG density
+XM1d vcg vcg outr vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 as=4.35 ad=4.35 ps=32.32 pd=32.32 $ 25 uA at the CG density
 XCvcg vcg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, holds the CG gates at AC ground
 
 * DAC reference, eight unit sources over a low-voltage cascode

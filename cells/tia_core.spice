@@ -11,13 +11,13 @@ XRsn degn vss vss sky130_fd_pr__res_high_po w=2 l=14.15 $ as XRsp
 
 * input capacitors
 * The input pole must sit near the loop crossover, so that leaving Cf out costs
-* the margin. Cpd alone puts it near 1.5 GHz, so 0.7 pF is added on each input.
-XCip inp vss sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6 $ 0.7 pF, bottom plate on vss
-XCin inn vss sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6 $ as XCip
+* the margin. Cpd alone puts it near 1.5 GHz, so 0.48 pF is added on each input.
+XCip inp vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 0.48 pF, bottom plate on vss
+XCin inn vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ as XCip
 
 * common-gate buffers, bulk at vss
-XM1p n1p vcg inp vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 as=1.74 ad=1.74 ps=13.16 pd=13.16 $ weak inversion, ri near 1.5 kOhm
-XM1n n1n vcg inn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 as=1.74 ad=1.74 ps=13.16 pd=13.16 $ as XM1p
+XM1p n1p vcg inp vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32 $ weak inversion, ri near 1.5 kOhm, wide for low flicker noise
+XM1n n1n vcg inn vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32 $ as XM1p
 
 * stage-1 loads, four strips in series
 * 11.8 kOhm drops 0.47 V at tt and gives the stage most of the loop gain.

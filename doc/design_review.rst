@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who read
 only the specification, the plan and the locked limits and worked concrete
-cases through it. A second reading of the plan added the last row. The table
+cases through it. A second reading of the plan added row 12, and the review of
+the first cut and of the amended plan added rows 13 to 21. The table
 keeps each finding, its severity, what was done about it, and the run or
 test that covers it. Figures quoted here come from the run named in the last
 column.
@@ -43,17 +44,18 @@ column.
        0.45 V at tt, and the CS pair and followers are wide. ``tia_ac`` prints
        vds - vdsat of every amplifier and bias NMOS, and the project row
        ``saturation_margin`` holds the smallest to 50 mV at every corner.
-     - ``tia_ac``, row saturation_margin
+     - ``tia_op`` in ``signoff/artia_schematic.toml``, row saturation_margin
    * - 4
      - Rf Cf and the loop crossover drift apart over corners, which costs 6 to
        10 degrees at ss_cold.
      - serious
-     - The phantom zero is placed for a typical margin well above 65 degrees.
-       ``tia_loop`` repeats the loop with Cf at 0.8, 1 and 1.25 times its
-       value and prints the smallest margin as ``pm_cf_spread_deg``, which
-       the project row ``pm_cf_spread`` holds above 57 degrees. The
-       crossings are not run yet and stand on the pending list.
-     - ``tia_loop`` at the four corners, rows pm and pm_cf_spread
+     - Cf was chosen by sweeping it at tt and ss_cold. ``tia_loop_cf``
+       repeats the loop with Cf at 0.8, 1 and 1.25 times its value and
+       prints the smallest margin as ``pm_cf_spread_deg``, which the project
+       row ``pm_cf_spread`` holds above 57 degrees.
+     - ``tia_loop_cf`` at the four corners in ``signoff/artia_schematic.toml``
+       and at the crossings (``make crossings``), ``core_loop`` on the
+       extracted core
    * - 5
      - After a dark trim the zero level sits on a 0 V threshold, so the error
        count would depend on the sign of the residual offset.
@@ -115,9 +117,82 @@ column.
        models and judges them on the schematic, so layout capacitance could
        lower the phase margin unseen.
      - serious
-     - Until tia_core is drawn, these rows are met on the schematic only, and
-       the pending list holds the extracted-core item open. The drawn core
-       gets a configuration of kind analog that runs ``tia_ac``,
-       ``tia_loop`` and ``tia_noise`` on the extracted netlist with the same
-       limits, and the model's bandwidth is compared with that netlist.
-     - ``signoff/pending``, row extracted_core
+     - tia_core is drawn by ``layout/tia_core.py``. ``signoff/artia.toml``
+       gives it its layout, so every testbench there runs on the extracted
+       core, and ``signoff/tia_core.toml`` judges its drawing and its loop.
+     - ``signoff run signoff/artia.toml`` and ``signoff/tia_core.toml``
+   * - 13
+     - With the first cut, leaving Cf out still left about 60 degrees of
+       margin, because the stage-1 drain was a dominant pole and the input
+       pole sat far above the crossover.
+     - serious
+     - The common-gate stage now runs at 40 uA a side into 11.8 kOhm, so
+       its input resistance is near 1.5 kOhm, and 0.48 pF on each input puts
+       the input pole below the crossover. Cf cancels it. The margin without
+       Cf is 28.2 degrees at tt, against 64.6 with it.
+     - ``tia_loop_cf``, row pm_without_cf
+   * - 14
+     - The transimpedance window was nearly used up (63.02 dBOhm at ff,
+       105 C, 1.71 V, res low), because T/(1+T) spread 0.8 dB on top of the
+       resistor corners.
+     - serious
+     - The loop gain is 13.5 at tt and 19.0 at ss_cold, so T/(1+T) spreads
+       about 0.2 dB. Rf was set so that the highest and lowest simulated
+       transimpedance sit equally inside the limits.
+     - ``tia_ac`` at the four corners and at the crossings
+   * - 15
+     - The input sinks kept only 20 mV of saturation margin at 105 C with res
+       low, because vbc came from a resistor drop that followed the resistor
+       corner.
+     - minor
+     - vbc is a narrow diode over a copy of the sink degeneration, so it
+       tracks both the resistor and the device corner. Its width balances
+       the sink and the input cascode at ss_hot.
+     - ``tia_op`` at the four corners and the crossings
+   * - 16
+     - The crossing runs were recorded nowhere, and CI stopped when
+       verilator was missing.
+     - minor
+     - ``make crossings`` runs its own configurations under crossings/, and
+       doc/crossings.rst keeps the figures. ``.ci/run`` installs make,
+       verilator and iverilog with apt-get where they are missing.
+     - ``make crossings``, ``.ci/run``
+   * - 17
+     - Centring Zt at tt alone does not close the window, because the
+       highest and lowest values come from different corners.
+     - serious
+     - Rf was set from the simulated extremes (ff_cold and ss_hot), not from
+       tt.
+     - ``tia_ac`` at the corners and crossings
+   * - 18
+     - A loop gain of 8 to 15 taken through a wider CS pair lowers the
+       crossover and the bandwidth.
+     - serious
+     - The gain comes from stage 1 (11.8 kOhm at 40 uA). The CS pair stays
+       at W 70, and its gate-drain capacitance splits the stage-1 and
+       stage-2 poles. A cascode on the pair was simulated and removed that
+       splitting, which cost 20 degrees.
+     - ``tia_loop`` prints ``t0``, ``tia_ac`` prints ``bw_mhz``
+   * - 19
+     - Raising the loop gain alone leaves the phantom zero idle.
+     - serious
+     - The poles were placed from the simulated loop: stage-1 pole near
+       110 MHz, input pole near 300 to 400 MHz without Cf, crossover
+       742 MHz with Cf, CS drain pole near 4 GHz and the follower above
+       2 GHz. See doc/design_notes.rst.
+     - ``tia_loop_cf``, row pm_without_cf
+   * - 20
+     - Benches that read device parameters or alter Cf by name are void on
+       the extracted core, whose devices are renumbered.
+     - serious
+     - ``tia_ac`` and ``tia_loop`` reach the core through ports and named
+       nets only. ``tia_op`` and ``tia_loop_cf`` run in
+       ``signoff/artia_schematic.toml`` on the schematic.
+     - ``signoff run signoff/artia.toml`` on the extracted core
+   * - 21
+     - A circuit patch to the drawn core reaches no simulation.
+     - serious
+     - The core fault patches ``layout/tia_core.py`` (both Rf strips drawn
+       2.4 um long) and is built with ``make layout``. The circuit fault is
+       in the DAC, which stays schematic.
+     - faults check of ``signoff run signoff/artia.toml``

@@ -67,3 +67,68 @@ the supply ramp in the worst ss_cold sample of ``calibration``, against 0.70 us 
 which brought the settling time to 0.50 us in ``calibration`` at ss_cold
 without mismatch, and to 0.52 us in the worst sample of the next
 ``signoff run``.
+
+Phantom zero not carrying the loop
+----------------------------------
+
+With the first cut, ``tia_loop`` gave about 60 degrees at tt with Cf nearly
+removed, so Cf only raised a margin that was already there. The stage-1 drain
+was a dominant pole near 0.4 GHz, and the input pole (150 fF into about
+250 Ohm) sat above 2 GHz, far from the 1.5 GHz crossover. Raising the loop
+gain did not move it. The common-gate stage now runs at 40 uA a side, which
+raises its input resistance to about 1.5 kOhm, and a MIM on each input brings
+the input pole down to a few hundred MHz. Cf cancels it near the crossover. In
+``signoff run signoff/artia_schematic.toml`` the margin without Cf is
+28.2 degrees at tt.
+
+Cascode on the CS pair
+----------------------
+
+A cascode on the CS pair with its gate at vdd was simulated in scratch loop
+runs outside the repository, to take the Miller capacitance off the stage-1
+drain. The margin with Cf fell from 45 to below 30 degrees at tt and went
+negative with a 60 um pair. Without the Miller capacitance the stage-1 and
+stage-2 poles were no longer split, and the crossover moved into the CS drain
+pole. The cascode was removed.
+
+Long common-gate devices
+------------------------
+
+In the same scratch runs a common-gate pair at L 1 um was tried, to take the
+input capacitance from its gate. Stage 1 then showed 10 to 17 degrees of
+extra lag at 1 to 1.5 GHz, because the long channel's transit delay puts a
+zero near 2.5 times its low fT. The pair is back at L 0.15, and the input
+capacitance is a MIM.
+
+Tail out of saturation at ss_hot
+--------------------------------
+
+After the re-size, ``tia_op`` at ss_hot left the CS tail with 23 mV of
+margin. R1 dropped 0.5 V at tt and 0.59 V at ss_hot, and the 40 um pair needed
+a large Vgs at 1.25 mA. R1 was cut to 11.8 kOhm and the pair widened to
+70 um. The replica tail in the bias, whose CS device was a 6 um single finger,
+kept 14 to 21 mV because its threshold differed from that of the 10 um
+fingers of the pair. The replica now uses one whole finger at one seventh of
+a side's current.
+
+Input sink and cascode at a low common mode
+-------------------------------------------
+
+The outputs and inputs sit at 0.47 V at ss_hot. In ``tia_op`` the input sink
+and its cascode share what is left above the 0.1 V degeneration, and the
+first vbc diode gave 43 and 80 mV. The vbc diode width was set to 0.72 um,
+which gives at least 56 mV to both at every corner.
+
+Noise over its budget
+---------------------
+
+With 0.7 pF on each input and a 12 um common-gate pair, ``tia_noise`` gave
+184 nA at ss_hot on the extracted core in the first ``.ci/run`` of the
+re-sized core (commit 874bca2), under the 200 nA limit but over the 150 nA
+budget. A noise summary of the tt deck, run outside the repository, put
+almost all of it in the two common-gate devices, about a third of it flicker
+noise, because the pair's voltage noise is multiplied by the input
+capacitance at high frequency. Longer DAC sources (W 1, L 6) removed only
+2 nA. The pair was widened to 48 um, which cuts its flicker noise, and the
+added input capacitance was cut to 0.48 pF, which the wider pair's own
+capacitance allows while the margin without Cf stays under 30 degrees.

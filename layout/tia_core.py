@@ -14,7 +14,7 @@ import klayout.db as db
 FETS = {
     "XMcp": (12, 0.15, 2), "XMcn": (12, 0.15, 2),
     "XMsp": (12.8, 0.5, 2), "XMsn": (12.8, 0.5, 2),
-    "XM1p": (12, 0.15, 4), "XM1n": (12, 0.15, 4),
+    "XM1p": (48, 0.15, 4), "XM1n": (48, 0.15, 4),
     "XM2p": (70, 0.15, 12), "XM2n": (70, 0.15, 12),
     "XM3p": (120, 0.15, 24), "XM3n": (120, 0.15, 24),
 }
@@ -28,7 +28,7 @@ RESISTORS = {
 RESISTORS |= {f"XRt{n}": (2, 1.23) for n in range(1, 11)}
 RESISTORS |= {f"XRf{side}{n}": (2, 1.23) for side in "pn" for n in range(1, 4)}
 RESISTORS |= {f"XR1{side}{part}": (2, 16.92) for side in "pn" for part in "abcd"}
-MIMS = {"XCfp": (12.8, 12.8), "XCfn": (12.8, 12.8), "XCip": (18.6, 18.6), "XCin": (18.6, 18.6)}
+MIMS = {"XCfp": (12.8, 12.8), "XCfn": (12.8, 12.8), "XCip": (15.5, 15.5), "XCin": (15.5, 15.5)}
 
 # Sink units of each half, from the centre outward, with their drain nets
 # Follower sinks sit under the follower next to the pair, and the tail units

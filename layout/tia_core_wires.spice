@@ -1,15 +1,15 @@
 * tia_core wire loads
 * Capacitance of each inner and port net to vss and to its neighbours, summed
 * from the extraction of the drawn core, for runs that keep the core on its schematic.
-Cw_n1p n1p vss 12f
-Cw_n1n n1n vss 13f
-Cw_n2p n2p vss 28f
-Cw_n2n n2n vss 28f
+Cw_n1p n1p vss 20f
+Cw_n1n n1n vss 21f
+Cw_n2p n2p vss 30f
+Cw_n2n n2n vss 29f
 Cw_tail tail vss 121f
 Cw_sinkp sinkp vss 7f
 Cw_sinkn sinkn vss 7f
-Cw_inp inp vss 65f
-Cw_inn inn vss 64f
+Cw_inp inp vss 73f
+Cw_inn inn vss 70f
 Cw_outp outp vss 46f
 Cw_outn outn vss 46f
 Cw_fbp fbp vss 21f

@@ -1,0 +1,83 @@
+Design notes
+============
+
+Loop
+----
+
+The loop gain of tia_core is the product of three stages. The common-gate
+stage (W 48, L 0.15) runs at 40 uA a side into 11.8 kOhm (four strips of
+res_high_po in series), and its input resistance of about 1.5 kOhm makes it
+a weak buffer on purpose. It is wide to keep its flicker noise down. The CS pair (W 70, 1.25 mA a side) into 340 Ohm and the followers
+(W 120, 0.75 mA a side) follow. At tt the loop gain at 1 MHz is 13.5, and it
+ranges from 13.4 to 19.0 over the four corners, so T/(1+T) moves the
+transimpedance by about 0.2 dB.
+
+The input node carries the photodiode's 150 fF, a 0.48 pF MIM, the wiring and
+the sink. With Rf in parallel with the common-gate input resistance this puts
+the input pole below the crossover. Cf (0.33 pF) places the phantom zero on
+it. The CS pair's gate-drain capacitance splits the stage-1 and stage-2
+poles, which is why the pair has no cascode.
+
+You can read the margins below from ``tia_loop_cf`` in
+``signoff run signoff/artia_schematic.toml`` (schematic with the extracted
+wire loads) and from ``core_loop`` in ``signoff run signoff/tia_core.toml``
+(extracted core), both at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value at tt
+     - Source
+   * - Loop gain at 1 MHz
+     - 13.5
+     - tia_loop_cf
+   * - Crossover with Cf
+     - 742 MHz
+     - tia_loop_cf
+   * - Crossover with Cf at 0.001 times
+     - 620 MHz
+     - tia_loop_cf
+   * - Margin with Cf
+     - 64.6 deg
+     - tia_loop_cf
+   * - Margin with Cf at 0.8 and 1.25 times
+     - 61.7 and 66.0 deg
+     - tia_loop_cf
+   * - Margin with Cf at 0.001 times
+     - 28.2 deg
+     - tia_loop_cf
+   * - Margin on the extracted core
+     - 67.5 deg at 830 MHz
+     - core_loop
+
+The pole frequencies below were estimated from a stage-by-stage AC run of the
+broken loop at tt, made outside the repository on the schematic with the
+extracted wire loads. Each is extrapolated from the lag of that stage alone at
+100 MHz or 1 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pole
+     - Frequency
+   * - Stage-1 drain (R1 with the CS input and its Miller capacitance)
+     - about 110 MHz
+   * - Input node, Cf removed
+     - about 300 to 400 MHz (20 degrees at 100 MHz, 52 at 500 MHz)
+   * - CS drain (R2)
+     - about 4 GHz (14 degrees at 1 GHz)
+   * - Follower output, with the comparator and 100 fF
+     - 9 degrees of lag at 1 GHz, rising past 45 degrees near 2 GHz
+
+The CS drain pole sits more than five times above the 742 MHz crossover, and
+the follower reaches 45 degrees of lag only above 2.5 times the crossover.
+
+Power
+-----
+
+The amplifier now takes 4.5 mA, and ``link`` reads 8.1 mW for the whole IP at
+tt. That is above the 6.4 mW of the first plan's budget and inside the
+11 mW limit. The CS stage and the followers carry more current than planned,
+because a low R2 keeps the CS drain pole high and a strong follower keeps the
+output pole high.

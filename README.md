@@ -39,41 +39,35 @@ comparator and trims the output offset.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/artia.toml` on the
-schematic netlists with estimated wire loads, at the corners tt (1.80 V,
-27 C), ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V,
--20 C), with 30 mismatch samples a corner for supply rejection and 10 for the
-calibration. The last four rows are the project's own. No block is drawn yet, so the rows that the specification sets on
-the extracted core are met on the schematic only and stay open.
+The figures below come from `.ci/run` on a clean clone of commit 874bca2,
+which runs `signoff run` on the three configurations in `signoff/`. The
+corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C), ss_hot (1.71 V,
+105 C) and ff_cold (1.89 V, -20 C), with 30 mismatch samples a corner for
+supply rejection and 10 for the calibration. tia_core is drawn, so every
+testbench of `signoff/artia.toml` simulates its extraction (capacitance
+only), while the bias, DAC and comparator stay on their schematics. The last
+rows are the project's own. `signoff/artia_schematic.toml` keeps the core on
+its schematic with the extracted wire loads, for the rows that read or alter
+its devices.
 
-| Row | Limit | Worst | Where | Testbench |
-|---|---|---|---|---|
-| Transimpedance at 1 MHz | 63 to 67 dBOhm | 63.4 to 66.6 dBOhm | ff_cold, ss_hot | tia_ac |
-| -3 dB bandwidth, 150 fF per input | at least 300 MHz | 1005 MHz | ss_hot | tia_ac |
-| Loop phase margin | at least 55 deg | 72.3 deg | ss_cold | tia_loop |
-| Input-referred noise, 1 to 300 MHz | at most 200 nA | 119 nA | ff_cold | tia_noise |
-| Supply to differential output | at most -20 dB | -31.5 dB | ss_cold, sample 14 | tia_psrr |
-| Offset after calibration | at most 10 mV | 5.69 mV | ss_hot, sample 7 | calibration |
-| Offset before calibration | reported | 11.2 mV | 40 samples | calibration |
-| Power, reference included | at most 11 mW | 5.95 mW | tt | link |
-| PRBS7 eye at 400 Mb/s | at least 45 mV | 87.6 mV | tt | link |
-| Bit errors | 0 | 0 | every corner | link |
-| Phase margin, Cf at 0.8 to 1.25 times | at least 57 deg | 66.0 deg | ss_cold | tia_loop |
-| Saturation margin, vds - vdsat | at least 50 mV | 55 mV | ff_cold | tia_ac |
-| Comparator decision, 0.5 mV | at most 5 ns | 2.6 ns | ss_cold | comparator |
-| DAC step | 1.0 to 1.25 uA | 1.119 to 1.124 uA | all corners | offset_dac |
+RESULTS_TABLE
 
-The Python model, the logic's own testbench and OpenROAD flow, the layout of
-tia_core and the planted faults are not built yet. `signoff/pending` lists
-each of them with its reason, so the run ends in SIGNOFF OPEN.
+The Python model, the logic's own testbench and OpenROAD flow, two of the
+four planted faults and the datasheet are not built yet. `signoff/pending`
+lists each of them with its reason, so `signoff/artia.toml` ends in SIGNOFF
+OPEN. The loop design is described in `doc/design_notes.rst`, the crossings
+in `doc/crossings.rst`, and the drawn core below.
+
+![tia_core layout](doc/tia_core_layout.png)
 
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on the design
 machines. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-It also needs ngspice 45 with d_cosim and vlnggen, Verilator, and Python 3
+It also needs ngspice 45 with d_cosim and vlnggen, Verilator, Icarus
+Verilog, KLayout's Python module (`$PYTHON_EXE`), Magic, netgen, and Python 3
 with the packages in `requirements.txt`, all of which are on the design
-machines or installed by the Makefile.
+machines or installed by `.ci/run` and the Makefile.
 
 On a fresh machine, from the root of a clone:
 
@@ -82,9 +76,9 @@ make run     # simulate the whole circuit at tt: calibration and PRBS7 link
 make test    # install what is missing, build, run the tests and sign off
 ```
 
-`make test` builds the d_cosim library of the calibration logic from source,
-runs the pytest suite, and runs `signoff run` on each configuration in
-`signoff/`. CI runs `.ci/run`, which calls `make test` and prints
+`make test` builds the d_cosim library of the calibration logic and the
+layout of tia_core from source, runs the pytest suite, and runs `signoff run`
+on each configuration in `signoff/`. CI runs `.ci/run`, which calls `make test` and prints
 `signoff/pending`.
 
 While you work on one block, run a single testbench at one corner:
@@ -92,6 +86,9 @@ While you work on one block, run a single testbench at one corner:
 ```
 signoff sim signoff/artia.toml tia_ac --corner tt
 ```
+
+`make crossings` runs the shortest testbenches and the link at the crossings
+of the specification's ranges, outside CI, and writes `crossings/table.rst`.
 
 ## Operation
 
@@ -112,8 +109,10 @@ mean of its PRBS7 waveform.
 | rtl | calibration logic and its d_cosim wrapper |
 | benches | ngspice testbenches and their scripts |
 | signoff | configuration, the copy of the locked limits, and the pending list |
-| tests | pytest suite of the measurement scripts |
-| doc | design review, design failures |
+| layout | klayout.db script of the drawn core, its plot script and its extracted wire loads |
+| crossings | configurations for the crossing runs, which CI leaves out, and their table script |
+| tests | pytest suite of the measurement scripts, and the planted faults |
+| doc | design notes, design review, design failures, crossings, layout plot |
 
 All Python packages named in the specification (numpy, scipy, control) are
 served by the package registry, so none was replaced.
