@@ -10,7 +10,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/offset_calibration_cosim.so
 COSIM_SOURCES := rtl/offset_calibration_cosim.v rtl/offset_calibration.sv
 
-.PHONY: all cosim deps pytest signoff test run crossings wired clean
+.PHONY: all cosim deps pytest signoff test run crossings wired wires clean
 
 all: cosim
 
@@ -70,6 +70,11 @@ $(WIRED_CORE): cells/tia_core.spice layout/tia_core_wires.spice
 	  echo ".ends tia_core"; } > $@
 
 wired: $(WIRED_CORE)
+
+# Take the wire loads afresh from an extraction of the drawn core
+wires: layout
+	signoff extract signoff/tia_core.toml tia_core
+	$(PYTHON) layout/wires.py
 
 clean:
 	rm -rf build

@@ -78,5 +78,18 @@ let ic = i(vtp)
 let tcm = -1 / (1 - 1 / (2 * (ia * vc - va * ic) + va + ic))
 let tcm_db = db(abs(tcm))
 meas ac cm_loop_peak_db max tcm_db
+
+* margin of the common-mode loop at its last unity crossing
+* The loop is a band-pass that can rise above unity near 10 MHz, so the
+* margin is only measured where a crossing exists.
+if cm_loop_peak_db > 0
+  let tcm_phase = cph(tcm)
+  meas ac cm_crossover_hz when tcm_db=0 fall=last
+  meas ac cm_phase_deg find tcm_phase at=cm_crossover_hz
+  let cm_pm_deg = 180 + cm_phase_deg
+  print cm_pm_deg
+else
+  echo "common-mode loop stays under unity"
+end
 .endc
 .end

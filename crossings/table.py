@@ -187,7 +187,7 @@ def main():
     parser.add_argument("--output", default="crossings/table.rst")
     arguments = parser.parse_args()
 
-    lines = [f"Figures of the crossing runs at {revision()}, from each run's log and spec/values.csv "
+    lines = [f"Written by crossings/table.py from the crossing runs at {revision()}, from each run's log and spec/values.csv "
              f"under {arguments.build}/NAME.", ""]
     missed = 0
     try:

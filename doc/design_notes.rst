@@ -73,6 +73,34 @@ extracted wire loads. Each is extrapolated from the lag of that stage alone at
 The CS drain pole sits more than five times above the 742 MHz crossover, and
 the follower reaches 45 degrees of lag only above 2.5 times the crossover.
 
+Common-mode loop
+----------------
+
+``tia_loop`` also drives its probes in phase. The common-mode loop is a
+band-pass that rises above unity between about 1 and 100 MHz at the slow
+corners, because the inputs couple into the shared CG gate node vcg and the
+sink bias. The loop keeps a wide margin where it crosses unity on the way
+down, in ``signoff sim signoff/artia.toml tia_loop`` on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak gain
+     - Margin at the crossing
+   * - tt
+     - 0.4 dB
+     - 169 deg at 22 MHz
+   * - ss_cold
+     - 9.8 dB
+     - 131 deg at 84 MHz
+   * - ss_hot
+     - 12.6 dB
+     - 127 deg at 110 MHz
+   * - ff_cold
+     - -2.1 dB
+     - no crossing
+
 Power
 -----
 

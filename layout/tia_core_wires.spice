@@ -1,6 +1,7 @@
 * tia_core wire loads
-* Capacitance of each inner and port net to vss and to its neighbours, summed
-* from the extraction of the drawn core, for runs that keep the core on its schematic.
+* Written by layout/wires.py from build/extracted/tia_core.spice. Each value is
+* the capacitance of the net to vss and to its neighbours, summed, for the runs
+* that keep the core on its schematic.
 Cw_n1p n1p vss 20f
 Cw_n1n n1n vss 21f
 Cw_n2p n2p vss 30f
