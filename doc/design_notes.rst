@@ -8,9 +8,11 @@ The loop gain of tia_core is the product of three stages. The common-gate
 stage (W 48, L 0.15) runs at 40 uA a side into 11.8 kOhm (four strips of
 res_high_po in series), and its input resistance of about 1.5 kOhm makes it
 a weak buffer on purpose. It is wide to keep its flicker noise down. The CS pair (W 70, 1.25 mA a side) into 340 Ohm and the followers
-(W 120, 0.75 mA a side) follow. At tt the loop gain at 1 MHz is 13.5, and it
-ranges from 13.4 to 19.0 over the four corners, so T/(1+T) moves the
-transimpedance by about 0.2 dB.
+(W 120, 0.75 mA a side) follow. At tt the loop gain at 1 MHz is 13.5 on the
+schematic with the extracted wire loads (``tia_loop_cf``) and 14.6 on the
+extracted core (``tia_loop``), and over the four corners it ranges from 12.7
+to 20.1 on the extracted core, so T/(1+T) moves the transimpedance by about
+0.25 dB.
 
 The input node carries the photodiode's 150 fF, a 0.48 pF MIM, the wiring and
 the sink. With Rf in parallel with the common-gate input resistance this puts

@@ -31,9 +31,9 @@ column.
        and 3 puts it under 63 dBOhm at ff_cold, because Rf alone moves
        +1.4 dB and -1.5 dB over the corners.
      - serious
-     - Stage 1 runs at 0.25 mA with R1 near 1.8 kOhm, the loop gain is held
-       between 3.5 and 6, and Rf is set from the simulated loop gain so that
-       Zt is 65.0 dBOhm at tt.
+     - The first cut held the loop gain between 3.5 and 6. The re-sized core
+       raises it above 12 at every corner instead, so that T/(1+T) barely
+       moves, and sets Rf from the simulated extremes (rows 14 and 17).
      - ``tia_loop`` prints ``t0``, ``tia_ac`` prints ``zt_dbohm``, at the
        four corners
    * - 3
@@ -41,9 +41,10 @@ column.
        and the followers without saturation margin at ss_cold.
      - serious
      - Every sink is a degenerated mirror unit sized for low vdsat, R1 drops
-       0.45 V at tt, and the CS pair and followers are wide. ``tia_ac`` prints
-       vds - vdsat of every amplifier and bias NMOS, and the project row
-       ``saturation_margin`` holds the smallest to 50 mV at every corner.
+       0.47 V at tt, and the CS pair and followers are wide. ``tia_op``
+       prints vds - vdsat of every amplifier, bias and DAC source device, and
+       the project row ``saturation_margin`` holds the smallest to 50 mV at
+       every corner.
      - ``tia_op`` in ``signoff/artia_schematic.toml``, row saturation_margin
    * - 4
      - Rf Cf and the loop crossover drift apart over corners, which costs 6 to
@@ -129,15 +130,17 @@ column.
      - The common-gate stage now runs at 40 uA a side into 11.8 kOhm, so
        its input resistance is near 1.5 kOhm, and 0.48 pF on each input puts
        the input pole below the crossover. Cf cancels it. The margin without
-       Cf is 28.2 degrees at tt, against 64.6 with it.
+       Cf is 28.2 degrees at tt, against 64.6 with it, in ``.ci/run`` at
+       commit de9fb60.
      - ``tia_loop_cf``, row pm_without_cf
    * - 14
      - The transimpedance window was nearly used up (63.02 dBOhm at ff,
        105 C, 1.71 V, res low), because T/(1+T) spread 0.8 dB on top of the
        resistor corners.
      - serious
-     - The loop gain is 13.5 at tt and 19.0 at ss_cold, so T/(1+T) spreads
-       about 0.2 dB. Rf was set so that the highest and lowest simulated
+     - The loop gain on the extracted core is 14.6 at tt and 12.7 to 20.1
+       over the corners in ``.ci/run`` at commit de9fb60, so T/(1+T) spreads
+       about 0.25 dB. Rf was set so that the highest and lowest simulated
        transimpedance sit equally inside the limits.
      - ``tia_ac`` at the four corners and at the crossings
    * - 15

@@ -131,4 +131,5 @@ noise, because the pair's voltage noise is multiplied by the input
 capacitance at high frequency. Longer DAC sources (W 1, L 6) removed only
 2 nA. The pair was widened to 48 um, which cuts its flicker noise, and the
 added input capacitance was cut to 0.48 pF, which the wider pair's own
-capacitance allows while the margin without Cf stays under 30 degrees.
+capacitance allows while the margin without Cf stays under 30 degrees. In
+``.ci/run`` at commit de9fb60 the noise is 142.7 nA at ss_hot.

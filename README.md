@@ -39,7 +39,7 @@ comparator and trims the output offset.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 874bca2,
+The figures below come from `.ci/run` on a clean clone of commit de9fb60,
 which runs `signoff run` on the three configurations in `signoff/`. The
 corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C), ss_hot (1.71 V,
 105 C) and ff_cold (1.89 V, -20 C), with 30 mismatch samples a corner for
@@ -50,7 +50,35 @@ rows are the project's own. `signoff/artia_schematic.toml` keeps the core on
 its schematic with the extracted wire loads, for the rows that read or alter
 its devices.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Netlist | Testbench |
+|---|---|---|---|---|---|
+| Transimpedance at 1 MHz | 63 to 67 dBOhm | 63.48 to 66.60 dBOhm | ff_cold, ss_hot | extracted core | tia_ac |
+| -3 dB bandwidth, 150 fF per input | at least 300 MHz | 401.8 MHz | ss_hot | extracted core | tia_ac |
+| Loop phase margin | at least 55 deg | 64.4 deg | ss_hot | extracted core | tia_loop, core_loop |
+| Input-referred noise, 1 to 300 MHz | at most 200 nA | 142.7 nA | ss_hot | extracted core | tia_noise |
+| Supply to differential output | at most -20 dB | -30.9 dB | ss_cold, sample 15 | extracted core | tia_psrr |
+| Offset after calibration | at most 10 mV | 3.85 mV | ss_cold, sample 7 | extracted core | calibration |
+| Offset before calibration | reported | 3.74 mV | 40 samples | extracted core | calibration |
+| Power, reference included | at most 11 mW | 8.08 mW | tt | extracted core | link |
+| PRBS7 eye at 400 Mb/s | at least 45 mV | 90.0 mV | tt | extracted core | link |
+| Bit errors | 0 | 0 | every corner | extracted core | link |
+| Margin with Cf at 0.8 to 1.25 times | at least 57 deg | 60.7 deg | ss_cold | schematic, wire loads | tia_loop_cf |
+| Margin with Cf nearly removed | at most 30 deg at tt | 28.2 deg | tt | schematic, wire loads | tia_loop_cf |
+| Saturation margin, vds - vdsat | at least 50 mV | 59.5 mV | ss_hot | schematic, wire loads | tia_op |
+| Comparator decision, 0.5 mV | at most 5 ns | 2.6 ns | ss_cold | schematic | comparator |
+| DAC step | 1.0 to 1.25 uA | 1.119 to 1.124 uA | all corners | schematic | offset_dac |
+| Search finished | by cycle 16 | cycle 10 | every sample | extracted core | calibration |
+
+The loop gain at 1 MHz (`t0` of tia_loop on the extracted core) is 14.6 at tt
+and 12.7 to 20.1 over the corners. The
+drawn core measures 131.0 x 65.7 um (8607 um2), passes DRC in KLayout and
+Magic and matches its schematic in netgen. Both planted faults are caught: a
+DAC bit built with one unit too few fails the DAC's linearity row, and both
+Rf strips drawn 2.4 um long fail the transimpedance row on the extracted core.
+signoff labels every row of a configuration of kind models "on the
+schematic". Its notes for `signoff/artia.toml` list only the bias, the DAC and
+the comparator as simulated from their SPICE netlists, and the runs of that
+configuration hold the core's extracted netlist.
 
 The Python model, the logic's own testbench and OpenROAD flow, two of the
 four planted faults and the datasheet are not built yet. `signoff/pending`
