@@ -43,7 +43,7 @@ signoff: cosim wired layout
 test: deps cosim pytest signoff
 
 # Simulate the whole circuit at typical
-run: cosim
+run: cosim layout
 	signoff sim signoff/artia.toml calibration --corner tt
 	signoff sim signoff/artia.toml link --corner tt
 
