@@ -40,8 +40,8 @@ comparator and trims the output offset.
 ## Results
 
 The figures below come from `.ci/run` on clean clones of commits de9fb60 and
-507e2ca, which gave the same figures,
-which runs `signoff run` on the three configurations in `signoff/`. The
+507e2ca, which gave the same figures. It runs `signoff run` on the three
+configurations in `signoff/`. The
 corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C), ss_hot (1.71 V,
 105 C) and ff_cold (1.89 V, -20 C), with 30 mismatch samples a corner for
 supply rejection and 10 for the calibration. tia_core is drawn, so every
