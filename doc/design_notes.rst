@@ -23,7 +23,7 @@ poles, which is why the pair has no cascode.
 You can read the margins below from ``tia_loop_cf`` in
 ``signoff run signoff/artia_schematic.toml`` (schematic with the extracted
 wire loads) and from ``core_loop`` in ``signoff run signoff/tia_core.toml``
-(extracted core), both at tt.
+(extracted core), both at tt, as ``.ci/run`` ran them at commit de9fb60.
 
 .. list-table::
    :header-rows: 1
@@ -106,8 +106,8 @@ down, in ``signoff sim signoff/artia.toml tia_loop`` on the extracted core:
 Power
 -----
 
-The amplifier now takes 4.5 mA, and ``link`` reads 8.1 mW for the whole IP at
-tt. That is above the 6.4 mW of the first plan's budget and inside the
+The amplifier now takes 4.5 mA, and ``link`` reads 8.08 mW for the whole IP
+at tt in ``.ci/run`` at commit de9fb60. That is above the 6.4 mW of the first plan's budget and inside the
 11 mW limit. The CS stage and the followers carry more current than planned,
 because a low R2 keeps the CS drain pole high and a strong follower keeps the
 output pole high.

@@ -104,7 +104,8 @@ Tail out of saturation at ss_hot
 --------------------------------
 
 After the re-size, ``tia_op`` at ss_hot left the CS tail with 23 mV of
-margin. R1 dropped 0.5 V at tt and 0.59 V at ss_hot, and the 40 um pair needed
+margin, in a ``signoff run signoff/artia_schematic.toml`` made while sizing,
+before the sizes were committed. R1 dropped 0.5 V at tt and 0.59 V at ss_hot, and the 40 um pair needed
 a large Vgs at 1.25 mA. R1 was cut to 11.8 kOhm and the pair widened to
 70 um. The replica tail in the bias, whose CS device was a 6 um single finger,
 kept 14 to 21 mV because its threshold differed from that of the 10 um
@@ -116,7 +117,7 @@ Input sink and cascode at a low common mode
 
 The outputs and inputs sit at 0.47 V at ss_hot. In ``tia_op`` the input sink
 and its cascode share what is left above the 0.1 V degeneration, and the
-first vbc diode gave 43 and 80 mV. The vbc diode width was set to 0.72 um,
+first vbc diode gave 43 and 80 mV in the same sizing runs. The vbc diode width was set to 0.72 um,
 which gives at least 56 mV to both at every corner.
 
 Noise over its budget
