@@ -10,7 +10,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/offset_calibration_cosim.so
 COSIM_SOURCES := rtl/offset_calibration_cosim.v rtl/offset_calibration.sv
 
-.PHONY: all cosim deps pytest signoff test run crossings wired wires clean
+.PHONY: all cosim deps pytest signoff test run crossings wired wires clean logic flow model plots
 
 all: cosim
 
@@ -46,6 +46,21 @@ test: deps cosim pytest signoff
 run: cosim layout
 	signoff sim signoff/artia.toml calibration --corner tt
 	signoff sim signoff/artia.toml link --corner tt
+
+# Run the calibration logic benches and the OpenROAD flow on their own
+logic:
+	bash benches/logic.sh
+
+flow:
+	bash benches/flow.sh
+
+# Run the model at typical
+model: cosim layout
+	signoff sim signoff/artia.toml model --corner tt
+
+# Simulate and draw the datasheet curves
+plots: cosim layout layout-plot
+	$(PYTHON) doc/plots.py
 
 # Run the crossings, which CI leaves out, and tabulate every figure
 # The table is written even when rows miss, because the misses are recorded

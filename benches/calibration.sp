@@ -45,5 +45,10 @@ let vbp_error = abs(v(xartia.vbp) - vbp_final)
 meas tran vbp_settled when vbp_error=5m fall=last
 let vbp_settle_us = (vbp_settled - 250n) * 1e6
 print vbp_settle_us
+
+* write the search for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata calibration_wave.txt vdiff signed_code v(done)
 .endc
 .end

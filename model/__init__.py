@@ -1,0 +1,1 @@
+# artia model of errors and noise
