@@ -111,3 +111,54 @@ at tt in ``.ci/run`` at commit de9fb60. That is above the 6.4 mW of the first pl
 11 mW limit. The CS stage and the followers carry more current than planned,
 because a low R2 keeps the CS drain pole high and a strong follower keeps the
 output pole high.
+
+Model
+-----
+
+The model (``model/``) runs as the command testbench ``model`` of
+``signoff/artia.toml`` at each corner, on the same netlists as the other
+testbenches (the extracted core and the schematic bias, DAC and comparator).
+It simulates the blocks, reads the results and prints its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What the model takes from it
+   * - Whole amplifier, loop closed, code 0
+     - the core's own transimpedance and -3 dB bandwidth, the input-referred
+       noise density, and the output step of each DAC bit alone at each sign
+   * - Loop broken between the outputs and the feedback networks (1 kH
+       inductors for the operating point, 1 F to the drive for AC)
+     - the forward transimpedance a(s) with the feedback side at AC ground,
+       and the feedback network b(s) as the current into the held inputs per
+       volt across the feedback side
+   * - Ten mismatch samples of the whole amplifier, seeds 1 to 10, each its
+       own ngspice run
+     - the output offset at code 0 and the supply-to-output transfer
+   * - Ten mismatch copies of the comparator in one run, seed 1
+     - the trip point of each copy, from an input staircase of 0.8 mV steps
+
+The closed loop is A(s) = a(s)/(1 + a(s) b(s)), formed with the control
+package. Its -3 dB bandwidth lies 4.4 to 6.4 % under the core's own at the
+four corners in ``signoff run signoff/artia.toml`` at commit 2b9bb14. The
+broken loop removes the feedback network's load from the outputs, so a(s) b(s)
+carries slightly more gain and less phase lag than the loop itself. At
+ff_cold it reads 13.0 at 1 MHz and 73.3 degrees of margin at 891 MHz (the
+model run of ``make plots`` at commit 2b9bb14), where ``tia_loop`` reads 12.7
+and 69.6 degrees at 883 MHz (``signoff sim signoff/artia.toml tia_loop
+--corner ff_cold``). With the larger margin the model's closed loop peaks
+less and falls 3 dB sooner. The model also leaves out the feed-forward
+through Rf and Cf.
+
+The search is emulated bit by bit on 1000 samples of the amplifier's offset
+and of the comparator's trip point, each drawn from a normal distribution
+with the mean and sigma of the short runs (seeds 2026 and 2027), and with the
+DAC steps of the closed-loop run. The eye is the PRBS7 pattern (two periods,
+0 to 50 uA, 0.15 ns edges) through A(s) in periodic steady state. The sampling
+phase is taken where the clean eye is widest, the 200 MHz ripple (50 mV
+peak-to-peak on the supply times the worst sample's supply gain) is then tried
+at 16 phases at that point, and 14.07 sigma of the output noise (a bit error
+ratio of 1e-12) is taken off the smallest opening. The output noise is the
+input density times the magnitude of A(s), integrated from 0.1 MHz to 10 GHz. ngspice has no
+periodic noise analysis, so the comparator's noise is left out of the search.

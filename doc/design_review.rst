@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who read
 only the specification, the plan and the locked limits and worked concrete
-cases through it. A second reading of the plan added row 12, and the review of
-the first cut and of the amended plan added rows 13 to 21. The table
+cases through it. A second reading of the plan added row 12, the review of the
+first cut and of the amended plan added rows 13 to 21, and one of its minor
+points, on the model's fault, added row 22. The table
 keeps each finding, its severity, what was done about it, and the run or
 test that covers it. Figures quoted here come from the run named in the last
 column.
@@ -62,8 +63,8 @@ column.
        count would depend on the sign of the residual offset.
      - serious
      - The link testbench drives 0 to 50 uA and slices at the mean of its
-       PRBS7 waveform. The datasheet will state that the next stage slices at
-       the middle of the eye.
+       PRBS7 waveform. The datasheet states that the next stage slices at the
+       middle of the eye.
      - ``link`` at every corner, and ``tests/test_link_eye.py`` with the
        waveform moved 10 mV each way
    * - 6
@@ -71,8 +72,10 @@ column.
        cover under 3 sigma.
      - serious
      - R1 and R2 are 2 um wide. The calibration testbench prints the final
-       code of every sample, so a sample at full scale shows.
-     - ``calibration`` at every corner and sample, ``final_code``
+       code of every sample, so a sample at full scale shows, and the model
+       counts the samples of its 1000 that end at full scale.
+     - ``calibration`` at every corner and sample, ``final_code``, and
+       ``model`` at every corner, ``full_scale_samples``
    * - 7
      - The DAC was left out of the amplifier testbenches, and DAC ports named
        outp/outn invited a wiring slip.
@@ -111,7 +114,8 @@ column.
      - Noise is referred to the photodiode source between inp and inn, the
        input sinks are degenerated, and ``tia_noise`` runs with the DAC at
        full scale.
-     - ``tia_noise`` at ss_hot
+     - ``tia_noise`` at ss_hot, and ``tests/test_model.py``, where a
+       1 kOhm resistor across 1 pF must integrate to kT/C
    * - 12
      - The rows for transimpedance, bandwidth, phase margin and noise are
        specified on the extracted core, but the only configuration is of kind
@@ -196,6 +200,15 @@ column.
      - A circuit patch to the drawn core reaches no simulation.
      - serious
      - The core fault patches ``layout/tia_core.py`` (both Rf strips drawn
-       2.4 um long) and is built with ``make layout``. The circuit fault is
-       in the DAC, which stays schematic.
+       2.4 um long) and is built with ``make layout``. The two circuit
+       faults are in the DAC and the comparator, which stay schematic.
      - faults check of ``signoff run signoff/artia.toml``
+   * - 22
+     - A fault aimed at the model bench would rerun its four 45 s corners
+       for every fault run.
+     - minor
+     - The comparator fault (its input pair drawn unequal) is caught by the
+       short ``comparator_offset`` testbench, and its effect on the model's
+       offset after calibration is recorded in doc/faults.rst.
+     - faults check of ``signoff run signoff/artia.toml``, row
+       comparator_offset

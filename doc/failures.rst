@@ -134,3 +134,15 @@ capacitance at high frequency. Longer DAC sources (W 1, L 6) removed only
 added input capacitance was cut to 0.48 pF, which the wider pair's own
 capacitance allows while the margin without Cf stays under 30 degrees. In
 ``.ci/run`` at commit de9fb60 the noise is 142.7 nA at ss_hot.
+
+Model mismatch run in one deck
+------------------------------
+
+The first model put 30 mismatch copies of the whole amplifier into one
+ngspice deck, so that one run would give all the offsets. Five copies took
+3 minutes to read in against 11 s for one, because the extracted core's
+devices are kit subcircuits with mismatch parameters of their own, and 30
+copies did not finish in 12 minutes. The amplifier samples are now ten runs of
+one copy each, with seeds 1 to 10, two at a time. The comparator copies stay
+in one deck, where reading in is cheap. The whole model then took 44 s at tt
+(``signoff sim signoff/artia.toml model --corner tt`` on an idle machine).

@@ -1,0 +1,446 @@
+artia datasheet
+===============
+
+artia is a fully differential transimpedance amplifier for the optical receive
+lanes of chip-to-chip links, on SKY130 at 1.8 V. It turns the current of a
+photodiode (0 to 50 uA, up to 150 fF on each input) into a differential
+voltage at 65 dBOhm over more than 300 MHz, and drives a next stage of 100 fF
+a side. After reset, with the photodiode dark, it trims its own output offset:
+a successive-approximation search on a 20 MHz clock sets a sign-magnitude
+current DAC at the inputs from the decisions of an on-chip comparator, and
+holds the code until the next reset.
+
+The amplifier has three stages inside a shunt-shunt loop: common-gate input
+buffers, a resistor-loaded common-source pair and source-follower outputs.
+Each feedback resistor (965 Ohm) is shunted by a 0.33 pF capacitor that
+places a phantom zero near the loop crossover. The amplifier core is drawn
+(131.0 x 65.7 um) and every figure of the core below is simulated on its
+extraction. The bias, the DAC and the comparator are schematics.
+
+.. image:: tia_core_layout.png
+   :width: 480
+
+Ports
+-----
+
+The analog top level is the subcircuit ``artia`` in ``cells/artia.spice``, and
+the calibration logic is the module ``offset_calibration`` in
+``rtl/offset_calibration.sv``. You connect the two as the table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.8 V supply and ground, shared with the logic beside the IP
+   * - iref
+     - input
+     - 50 uA reference current into the bias block
+   * - inp, inn
+     - input
+     - photodiode anode and cathode side: the photodiode current flows from
+       inn to inp, and a current into inp lowers outp
+   * - outp, outn
+     - output
+     - differential output, up to 100 fF of load a side
+   * - clk
+     - input
+     - 20 MHz clock of the comparator and the logic, through about 1 kOhm
+   * - q
+     - output
+     - comparator decision, 1 when outp is above outn; logic input cmp
+   * - cmp_en
+     - input
+     - comparator enable, from the logic
+   * - sign, d5 to d0
+     - input
+     - DAC sign and code, from the logic (sign 1 sends current into inp)
+   * - rst_n
+     - logic input
+     - asynchronous reset of the search, active low
+   * - done
+     - logic output
+     - high once the code is held
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply vdd
+     - 1.71 V
+     - 1.80 V
+     - 1.89 V
+   * - Temperature
+     - -20 C
+     - 27 C
+     - 105 C
+   * - Reference current iref
+     -
+     - 50 uA
+     -
+   * - Photodiode current
+     - 0
+     -
+     - 50 uA
+   * - Photodiode capacitance, each input
+     -
+     -
+     - 150 fF
+   * - Load, each output
+     -
+     -
+     - 100 fF
+   * - Clock clk
+     -
+     - 20 MHz
+     -
+   * - Reset release after the supply is up
+     - 0.5 us
+     -
+     -
+
+Electrical characteristics
+--------------------------
+
+The table gives each figure over the four corners of the specification (tt
+at 1.80 V and 27 C, ss_cold at 1.71 V and -20 C, ss_hot at 1.71 V and 105 C,
+ff_cold at 1.89 V and -20 C), with the typical value at tt. Figures come from
+these runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it is
+   * - C
+     - ``signoff run signoff/artia.toml`` at commit 2b9bb14, four corners,
+       the core extracted and the other blocks on their schematics, 30
+       mismatch samples a corner for supply rejection and 10 for calibration
+   * - S
+     - ``signoff run signoff/artia_schematic.toml --release`` at commit
+       2b9bb14, the core on its schematic with the extracted wire loads
+   * - X
+     - ``make crossings`` at commit 14c8138, the five crossings of
+       ``doc/crossings.rst`` (extracted core), for the same design
+
+A figure marked model comes from the Python model of run C, which is fed by
+simulations of the extracted core at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 8 16
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source, run
+   * - Transimpedance, differential
+     - 1 MHz
+     - 63.48
+     - 65.1
+     - 66.60
+     - dBOhm
+     - extracted core, C
+   * - Transimpedance at the crossings
+     - 1 MHz
+     - 63.48
+     -
+     - 66.52
+     - dBOhm
+     - extracted core, X
+   * - -3 dB bandwidth
+     - 150 fF per input, DAC at 0 and full scale
+     - 401.8
+     - 519.5
+     - 674.3
+     - MHz
+     - extracted core, C
+   * - -3 dB bandwidth at the crossings
+     - as above
+     - 367.3
+     -
+     - 739.7
+     - MHz
+     - extracted core, X
+   * - Loop phase margin
+     - differential loop
+     - 64.4
+     - 67.5
+     - 69.6
+     - deg
+     - extracted core, C
+   * - Loop phase margin at the crossings
+     - differential loop
+     - 63.2
+     -
+     - 71.9
+     - deg
+     - extracted core, X
+   * - Input-referred noise current
+     - 1 to 300 MHz, DAC at full scale
+     - 108.1
+     - 120.0
+     - 142.7
+     - nA rms
+     - extracted core, C
+   * - Input-referred noise at the crossings
+     - as above
+     - 105.9
+     -
+     - 148.8
+     - nA rms
+     - extracted core, X
+   * - Supply to differential output gain
+     - 1 to 300 MHz, worst of 30 samples, DAC at 0 and full scale of each
+       sign
+     -
+     - -32.5
+     - -30.9
+     - dB
+     - extracted core, C
+   * - Output offset before calibration
+     - 10 samples a corner, magnitude
+     - 0.32
+     -
+     - 3.74
+     - mV
+     - extracted core, C
+   * - Output offset after calibration
+     - 16 cycles after reset release, 10 samples a corner
+     - 0.41
+     -
+     - 3.85
+     - mV
+     - extracted core, C
+   * - Calibration finished
+     - cycles after reset release, every sample
+     - 10
+     - 10
+     - 10
+     - cycles
+     - extracted core, C
+   * - Power, reference included
+     - PRBS7 at 400 Mb/s
+     -
+     - 8.08
+     -
+     - mW
+     - extracted core, C
+   * - Power at the crossings
+     - as above
+     - 7.55
+     -
+     - 8.64
+     - mW
+     - extracted core, X
+   * - Eye opening, whole circuit
+     - PRBS7 at 400 Mb/s, 0 to 50 uA, after calibration
+     -
+     - 90.0
+     -
+     - mV
+     - extracted core, C
+   * - Eye opening at the crossings
+     - as above
+     - 75.2
+     -
+     - 105.3
+     - mV
+     - extracted core, X
+   * - Bit errors
+     - as above, every corner and crossing
+     -
+     - 0
+     - 0
+     -
+     - extracted core, C and X
+   * - Saturation margin, vds - vdsat
+     - amplifier, bias and DAC sources, DAC at 0 and full scale
+     - 59.5
+     -
+     -
+     - mV
+     - schematic, S
+   * - Loop phase margin, Cf at 0.8 to 1.25 times
+     - differential loop
+     - 60.7
+     -
+     -
+     - deg
+     - schematic, S
+   * - DAC step, current
+     - one LSB
+     - 1.119
+     - 1.123
+     - 1.124
+     - uA
+     - schematic, C
+   * - DAC step, differential output
+     - one LSB, mean of the six bits
+     - 0.77
+     - 0.93
+     - 1.12
+     - mV
+     - model, C
+   * - DAC differential nonlinearity
+     - worst code, magnitude
+     -
+     - 0.005
+     - 0.009
+     - LSB
+     - schematic, C
+   * - Comparator decision time
+     - 0.5 mV input, clock fall to q
+     - 0.80
+     - 1.03
+     - 2.61
+     - ns
+     - schematic, C
+   * - Comparator systematic offset
+     - no mismatch, magnitude
+     -
+     - 0
+     - 0
+     - mV
+     - schematic, C
+   * - Model bandwidth against the core
+     - magnitude of the difference
+     - 4.4
+     - 6.4
+     - 6.4
+     - %
+     - model, C
+   * - Eye opening under supply ripple
+     - PRBS7 at 400 Mb/s, 50 mV peak-to-peak at 200 MHz, noise at 1e-12
+     - 68.3
+     - 81.6
+     - 95.8
+     - mV
+     - model, C
+   * - Output offset sigma before calibration
+     - 1000 samples
+     - 1.96
+     - 2.02
+     - 2.08
+     - mV
+     - model, C
+   * - Output offset sigma after calibration
+     - 1000 samples
+     - 1.46
+     - 1.70
+     - 1.70
+     - mV
+     - model, C
+   * - Largest output offset after calibration
+     - 1000 samples
+     - 4.80
+     - 5.19
+     - 5.19
+     - mV
+     - model, C
+   * - Samples ending at full scale
+     - 1000 samples
+     -
+     - 0
+     - 0
+     -
+     - model, C
+
+The calibration logic, routed on sky130hd by the stock OpenROAD flow at
+20 MHz, has 2.93 ns of setup slack and 0.109 ns of hold slack over the slow
+and fast libraries with a 5 % derate, and no routing violation (run C,
+testbench flow). The drawn core measures 131.0 x 65.7 um (8607 um2) in
+``signoff run signoff/tia_core.toml --release`` at commit 2b9bb14.
+
+Calibration
+-----------
+
+Hold rst_n low while the supply comes up, and release it at least 0.5 us
+after the supply has settled, because the DAC bias vbp needs that time. The
+photodiode must be dark during the search. The logic changes the code on the
+rising edge of clk, the amplifier settles during the high half, the comparator
+decides at the falling edge, and the logic reads q at the next rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rising edge after reset release
+     - Action
+   * - 1 and 2
+     - reset synchroniser, code 0, cmp_en high
+   * - 3
+     - first step, whose decision was taken during reset and is not used
+   * - 4
+     - sign taken from the decision at code 0, bit 5 set for trial
+   * - 5 to 10
+     - each trial bit kept when the decision still equals sign, the next bit
+       set for trial
+   * - 10
+     - done rises, cmp_en falls, the code is held
+
+A new reset restarts the search from code 0. Because the search keeps a bit
+only while the output still leans the way the sign says, it ends on the last
+code that leaves the output on the side of the comparator's trip point, so the
+residual lies within one DAC step of that trip point. An offset beyond
+the DAC's range (63 steps, about 60 mV) ends at full scale.
+
+Slicing the output
+------------------
+
+After the dark trim the zero level (no photodiode current) sits at the
+comparator's trip point, within a DAC step of 0 V differential, and a one
+(50 uA) sits at about -89 mV at tt. The next stage must slice at the middle
+of the eye, that is at half the one level below the zero level, and not at
+0 V. The link testbench slices at the mean of its PRBS7 waveform, which is
+the middle of the eye for a balanced pattern. The offset left after
+calibration is a shift of the zero level, so it moves the slicing point but
+does not close the eye.
+
+Curves
+------
+
+The curves are drawn by ``doc/plots.py`` (``make plots``), which runs the
+model testbench at the four corners and the calibration testbench at tt
+through ``signoff sim`` and names its runs in the footer of each plot. The
+layout plot comes from ``make layout-plot``.
+
+In the runs of ``make plots`` at commit 2b9bb14, the transimpedance of the
+extracted core falls 3 dB at 520 MHz at tt and 402 MHz at ss_hot, and the
+model's A(s), dashed, follows it to within 0.4 dB up to 500 MHz.
+
+.. image:: zt_corners.png
+
+The input-referred noise density is that of the photodiode source between
+inp and inn, with the DAC at code 0. Flicker noise sets it below 10 MHz, it
+is near 5 pA/rtHz from 20 to 100 MHz at tt, and it rises above 100 MHz, where the
+amplifier's voltage noise acts across the input capacitance.
+
+.. image:: input_noise.png
+
+The supply rejection is the gain from vdd to the differential output of the
+worst of the model's ten mismatch samples at each corner, DAC at code 0.
+
+.. image:: supply_rejection.png
+
+The calibration waveform is the whole circuit at tt without mismatch, so the
+search tries each bit and keeps none. Its timing is that of every sample.
+
+.. image:: calibration.png
+
+The eye is the model's: the PRBS7 pattern through A(s) at tt, with the supply
+ripple at its worst phase. In the same runs the opening is 90.0 mV before and
+81.6 mV after the noise allowance at a bit error ratio of 1e-12.
+
+.. image:: eye.png

@@ -1,0 +1,83 @@
+Planted faults
+==============
+
+Each planted fault is a patch in ``tests/faults/`` that ``signoff run
+signoff/artia.toml`` applies to a copy of the project, rebuilds where the
+entry says so, and reruns the row that must then fail, at every corner. The
+patch itself says in its first lines that it is a deliberate test bug. A fault
+that crashes a testbench counts as missed, so every fault is aimed at a short
+testbench that still completes with the slip in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Row that must fail
+     - Testbench
+   * - ``dac_bit5_unit_missing.patch``
+     - the DAC's bit 5 is built with one unit cell too few
+     - ``dac_dnl``
+     - offset_dac
+   * - ``rf_strips_short.patch``
+     - both Rf strips drawn 2.4 um long in ``layout/tia_core.py`` (built with
+       ``make layout``), which LVS lets through
+     - ``zt``
+     - tia_ac on the extracted core
+   * - ``comparator_pair_unequal.patch``
+     - the comparator's Xinput_n drawn with seven fingers instead of eight
+     - ``comparator_offset``
+     - comparator_offset
+   * - ``logic_keep_inverted.patch``
+     - the search clears a trial bit when the comparator agrees with the sign,
+       and keeps it when it does not
+     - ``logic_bench``
+     - logic (Verilator bench)
+
+Comparator pair drawn unequal
+-----------------------------
+
+With seven fingers on one side, the comparator's systematic offset reads
+3.5 mV at every corner on the comparator_offset testbench (2 mV steps out
+there), against 0 mV on the clean cell and the 1 mV limit of the row. The
+finer steps of a scratch run put it at 2.65 mV (ss_cold) to 4.1 mV (ss_hot).
+
+The same slip moves the model, because the model draws its comparator trips
+from ten mismatch copies of the schematic comparator at the same corner. The
+table gives the model's figures at tt from ``signoff sim signoff/artia.toml
+model --corner tt`` on the working tree before the patch, and on a copy of it
+with the patch applied (both runs outside CI, with the model as committed in
+this change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure at tt
+     - Clean
+     - Pair unequal
+   * - Comparator trip, mean of 10 copies
+     - 0.24 mV
+     - 3.68 mV
+   * - Comparator trip, sigma of 10 copies
+     - 1.81 mV
+     - 1.56 mV
+   * - Offset after calibration, sigma, 1000 samples
+     - 1.70 mV
+     - 1.63 mV
+   * - Offset after calibration, worst, 1000 samples
+     - 5.19 mV
+     - 7.82 mV
+   * - Offset before calibration, sigma, 1000 samples
+     - 2.02 mV
+     - 2.02 mV
+
+The search settles on the comparator's trip point, so the residual offset
+moves by the comparator's systematic offset and the worst sample grows by
+2.6 mV. The sigma after calibration is taken about the mean and hardly moves.
+
+Search keep rule inverted
+-------------------------
+
+The Verilator bench counts 8478 failed checks of code, done and cmp_en with
+the keep rule inverted, and none on the clean logic (``bash benches/logic.sh``
+on a patched copy, run outside CI).

@@ -39,17 +39,16 @@ comparator and trims the output offset.
 
 ## Results
 
-The figures below come from `.ci/run` on clean clones of commits de9fb60 and
-507e2ca, which gave the same figures. It runs `signoff run` on the three
-configurations in `signoff/`. The
-corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C), ss_hot (1.71 V,
-105 C) and ff_cold (1.89 V, -20 C), with 30 mismatch samples a corner for
-supply rejection and 10 for the calibration. tia_core is drawn, so every
-testbench of `signoff/artia.toml` simulates its extraction (capacitance
-only), while the bias, DAC and comparator stay on their schematics. The last
-rows are the project's own. `signoff/artia_schematic.toml` keeps the core on
-its schematic with the extracted wire loads, for the rows that read or alter
-its devices.
+The figures below come from `signoff run signoff/artia.toml` at commit
+2b9bb14 (SIGNOFF PASS), with the rows of the other two configurations from
+their `--release` runs at the same commit. The corners are tt (1.80 V, 27 C),
+ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V, -20 C),
+with 30 mismatch samples a corner for supply rejection and 10 for the
+calibration. tia_core is drawn, so every testbench of `signoff/artia.toml`
+simulates its extraction (capacitance only), while the bias, DAC and
+comparator stay on their schematics. `signoff/artia_schematic.toml` keeps the
+core on its schematic with the extracted wire loads, for the rows that read or
+alter its devices. The last rows are the project's own.
 
 | Row | Limit | Worst | Where | Netlist | Testbench |
 |---|---|---|---|---|---|
@@ -63,38 +62,54 @@ its devices.
 | Power, reference included | at most 11 mW | 8.08 mW | tt | extracted core | link |
 | PRBS7 eye at 400 Mb/s | at least 45 mV | 90.0 mV | tt | extracted core | link |
 | Bit errors | 0 | 0 | every corner | extracted core | link |
+| Model bandwidth against the core | at most 10 % | 6.4 % | tt | model | model |
+| Model eye under 50 mV supply ripple | reported | 68.3 mV | ff_cold | model | model |
+| Model offset sigma before, after calibration | reported | 2.08 mV, 1.70 mV | ss_cold, tt | model | model |
+| Model largest offset after calibration | reported | 5.19 mV | tt, 1000 samples | model | model |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | logic | logic |
+| Logic setup and hold slack, 5 % derate | at least 0 ns | 2.93 ns, 0.109 ns | slow, fast | routed sky130hd | flow |
+| Routing violations of the logic | 0 | 0 | | routed sky130hd | flow |
 | Margin with Cf at 0.8 to 1.25 times | at least 57 deg | 60.7 deg | ss_cold | schematic, wire loads | tia_loop_cf |
 | Margin with Cf nearly removed | at most 30 deg at tt | 28.2 deg | tt | schematic, wire loads | tia_loop_cf |
 | Saturation margin, vds - vdsat | at least 50 mV | 59.5 mV | ss_hot | schematic, wire loads | tia_op |
 | Comparator decision, 0.5 mV | at most 5 ns | 2.6 ns | ss_cold | schematic | comparator |
+| Comparator systematic offset | at most 1 mV | 0 mV | every corner | schematic | comparator_offset |
 | DAC step | 1.0 to 1.25 uA | 1.119 to 1.124 uA | all corners | schematic | offset_dac |
 | Search finished | by cycle 16 | cycle 10 | every sample | extracted core | calibration |
 
 The loop gain at 1 MHz (`t0` of tia_loop on the extracted core) is 14.6 at tt
-and 12.7 to 20.1 over the corners. The
-drawn core measures 131.0 x 65.7 um (8607 um2), passes DRC in KLayout and
-Magic and matches its schematic in netgen. Both planted faults are caught: a
-DAC bit built with one unit too few fails the DAC's linearity row, and both
-Rf strips drawn 2.4 um long fail the transimpedance row on the extracted core.
+and 12.7 to 20.1 over the corners. The drawn core measures 131.0 x 65.7 um
+(8607 um2), passes DRC in KLayout and Magic and matches its schematic in
+netgen. The four planted faults of `doc/faults.rst` are caught: a DAC bit
+with one unit too few, both Rf strips drawn short in the layout, the
+comparator's input pair drawn unequal, and the search's keep rule inverted.
 signoff labels every row of a configuration of kind models "on the
 schematic". Its notes for `signoff/artia.toml` list only the bias, the DAC and
 the comparator as simulated from their SPICE netlists, and the runs of that
 configuration hold the core's extracted netlist.
 
-The Python model, the logic's own testbench and OpenROAD flow, two of the
-four planted faults and the datasheet are not built yet. `signoff/pending`
-lists each of them with its reason, so `signoff/artia.toml` ends in SIGNOFF
-OPEN. The loop design is described in `doc/design_notes.rst`, the crossings
-in `doc/crossings.rst`, and the drawn core below.
+`signoff run --release` was run once on each configuration:
+`signoff/tia_core.toml` and `signoff/artia_schematic.toml` at commit 2b9bb14,
+and `signoff/artia.toml` at commit e84ad56, which changes only documents after
+2b9bb14. All three ended SIGNOFF PASS, with an empty `signoff/pending` and no
+row out of reach, and the release run of `signoff/artia.toml` gave the figures
+of the table to the last digit. `.ci/run` on a clean clone of commit c147ad5,
+with an empty HOME, passed in 1710 s on 8 cores with the same table.
+
+The datasheet is `doc/datasheet.rst`, the loop design and the model are
+described in `doc/design_notes.rst`, and the crossings in `doc/crossings.rst`.
 
 ![tia_core layout](doc/tia_core_layout.png)
+
+![Transimpedance at the corners](doc/zt_corners.png)
 
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on the design
 machines. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 It also needs ngspice 45 with d_cosim and vlnggen, Verilator, Icarus
-Verilog, KLayout's Python module (`$PYTHON_EXE`), Magic, netgen, and Python 3
+Verilog, KLayout's Python module (`$PYTHON_EXE`), Magic, netgen, the
+OpenROAD flow in `$FLOW_HOME` with its sky130hd platform, jq, and Python 3
 with the packages in `requirements.txt`, all of which are on the design
 machines or installed by `.ci/run` and the Makefile.
 
@@ -118,6 +133,9 @@ signoff sim signoff/artia.toml tia_ac --corner tt
 
 `make crossings` runs the shortest testbenches and the link at the crossings
 of the specification's ranges, outside CI, and writes `crossings/table.rst`.
+`make plots` runs the model at the four corners and the calibration at tt,
+and draws the datasheet's curves into `doc/`. `make logic` and `make flow`
+run the calibration logic's testbench and its OpenROAD flow on their own.
 
 ## Operation
 
@@ -136,12 +154,14 @@ mean of its PRBS7 waveform.
 |---|---|
 | cells | one subcircuit a block, and artia.spice, the top-level wiring |
 | rtl | calibration logic and its d_cosim wrapper |
+| model | Python model of errors and noise, run as the testbench `model` |
+| flow | OpenROAD flow configuration and constraints of the calibration logic |
 | benches | ngspice testbenches and their scripts |
 | signoff | configuration, the copy of the locked limits, and the pending list |
 | layout | klayout.db script of the drawn core, its plot script and its extracted wire loads |
 | crossings | configurations for the crossing runs, which CI leaves out, and their table script |
-| tests | pytest suite of the measurement scripts, and the planted faults |
-| doc | design notes, design review, design failures, crossings, layout plot |
+| tests | pytest suite of the model and the measurement scripts, the logic's testbench and reset test, and the planted faults |
+| doc | datasheet and its plot script, design notes, design review, design failures, crossings, planted faults |
 
 All Python packages named in the specification (numpy, scipy, control) are
 served by the package registry, so none was replaced.
