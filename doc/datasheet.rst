@@ -122,12 +122,12 @@ these runs:
    * - Run
      - What it is
    * - C
-     - ``signoff run signoff/artia.toml`` at commit 2b9bb14, four corners,
+     - ``signoff run signoff/artia.toml --release`` at commit 14f8516, four corners,
        the core extracted and the other blocks on their schematics, 30
        mismatch samples a corner for supply rejection and 10 for calibration
    * - S
      - ``signoff run signoff/artia_schematic.toml --release`` at commit
-       2b9bb14, the core on its schematic with the extracted wire loads
+       14f8516, the core on its schematic with the extracted wire loads
    * - X
      - ``make crossings`` at commit 14c8138, the five crossings of
        ``doc/crossings.rst`` (extracted core), for the same design
@@ -362,7 +362,7 @@ The calibration logic, routed on sky130hd by the stock OpenROAD flow at
 20 MHz, has 2.93 ns of setup slack and 0.109 ns of hold slack over the slow
 and fast libraries with a 5 % derate, and no routing violation (run C,
 testbench flow). The drawn core measures 131.0 x 65.7 um (8607 um2) in
-``signoff run signoff/tia_core.toml --release`` at commit 2b9bb14.
+``signoff run signoff/tia_core.toml --release`` at commit 14f8516.
 
 Calibration
 -----------
@@ -416,7 +416,7 @@ model testbench at the four corners and the calibration testbench at tt
 through ``signoff sim`` and names its runs in the footer of each plot. The
 layout plot comes from ``make layout-plot``.
 
-In the runs of ``make plots`` at commit 2b9bb14, the transimpedance of the
+In the runs of ``make plots`` at commit 14f8516, the transimpedance of the
 extracted core falls 3 dB at 520 MHz at tt and 402 MHz at ss_hot, and the
 model's A(s), dashed, follows it to within 0.4 dB up to 500 MHz.
 

@@ -141,13 +141,14 @@ It simulates the blocks, reads the results and prints its figures.
 
 The closed loop is A(s) = a(s)/(1 + a(s) b(s)), formed with the control
 package. Its -3 dB bandwidth lies 4.4 to 6.4 % under the core's own at the
-four corners in ``signoff run signoff/artia.toml`` at commit 2b9bb14. The
+four corners in ``signoff run signoff/artia.toml`` at commit 14f8516. The
 broken loop removes the feedback network's load from the outputs, so a(s) b(s)
 carries slightly more gain and less phase lag than the loop itself. At
-ff_cold it reads 13.0 at 1 MHz and 73.3 degrees of margin at 891 MHz (the
-model run of ``make plots`` at commit 2b9bb14), where ``tia_loop`` reads 12.7
-and 69.6 degrees at 883 MHz (``signoff sim signoff/artia.toml tia_loop
---corner ff_cold``). With the larger margin the model's closed loop peaks
+ff_cold it reads 13.0 at 1 MHz and crosses unity near 917 MHz with 72.9
+degrees of margin, interpolated between the sweep points of the model run of
+``make plots`` at commit 14f8516, where ``tia_loop`` reads 12.7 and 69.6
+degrees at 883 MHz (``signoff sim signoff/artia.toml tia_loop --corner
+ff_cold`` at the same commit). With the larger margin the model's closed loop peaks
 less and falls 3 dB sooner. The model also leaves out the feed-forward
 through Rf and Cf.
 

@@ -39,15 +39,15 @@ Comparator pair drawn unequal
 
 With seven fingers on one side, the comparator's systematic offset reads
 3.5 mV at every corner on the comparator_offset testbench (2 mV steps out
-there), against 0 mV on the clean cell and the 1 mV limit of the row. The
+there) in the faults check of ``signoff run signoff/artia.toml --release`` at
+commit 14f8516, against 0 mV on the clean cell and the 1 mV limit of the row. The
 finer steps of a scratch run put it at 2.65 mV (ss_cold) to 4.1 mV (ss_hot).
 
 The same slip moves the model, because the model draws its comparator trips
 from ten mismatch copies of the schematic comparator at the same corner. The
 table gives the model's figures at tt from ``signoff sim signoff/artia.toml
-model --corner tt`` on the working tree before the patch, and on a copy of it
-with the patch applied (both runs outside CI, with the model as committed in
-this change).
+model --corner tt``: clean, in the run of ``make plots`` at commit 14f8516,
+and with the patch applied to a copy of that commit (both runs outside CI).
 
 .. list-table::
    :header-rows: 1
@@ -79,5 +79,5 @@ Search keep rule inverted
 -------------------------
 
 The Verilator bench counts 8478 failed checks of code, done and cmp_en with
-the keep rule inverted, and none on the clean logic (``bash benches/logic.sh``
-on a patched copy, run outside CI).
+the keep rule inverted, and none on the clean logic, in the faults and spec
+checks of ``signoff run signoff/artia.toml --release`` at commit 14f8516.

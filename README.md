@@ -39,9 +39,9 @@ comparator and trims the output offset.
 
 ## Results
 
-The figures below come from `signoff run signoff/artia.toml` at commit
-2b9bb14 (SIGNOFF PASS), with the rows of the other two configurations from
-their `--release` runs at the same commit. The corners are tt (1.80 V, 27 C),
+The figures below come from `signoff run signoff/artia.toml --release` at
+commit 14f8516 (SIGNOFF PASS), with the rows of the other two configurations
+from their `--release` runs at the same commit. The corners are tt (1.80 V, 27 C),
 ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V, -20 C),
 with 30 mismatch samples a corner for supply rejection and 10 for the
 calibration. tia_core is drawn, so every testbench of `signoff/artia.toml`
@@ -88,13 +88,9 @@ schematic". Its notes for `signoff/artia.toml` list only the bias, the DAC and
 the comparator as simulated from their SPICE netlists, and the runs of that
 configuration hold the core's extracted netlist.
 
-`signoff run --release` was run once on each configuration:
-`signoff/tia_core.toml` and `signoff/artia_schematic.toml` at commit 2b9bb14,
-and `signoff/artia.toml` at commit e84ad56, which changes only documents after
-2b9bb14. All three ended SIGNOFF PASS, with an empty `signoff/pending` and no
-row out of reach, and the release run of `signoff/artia.toml` gave the figures
-of the table to the last digit. `.ci/run` on a clean clone of commit c147ad5,
-with an empty HOME, passed in 1710 s on 8 cores with the same table.
+`signoff run --release` was run once on each configuration, all three at
+commit 14f8516. All three ended SIGNOFF PASS, with an empty `signoff/pending`
+and no row out of reach.
 
 The datasheet is `doc/datasheet.rst`, the loop design and the model are
 described in `doc/design_notes.rst`, and the crossings in `doc/crossings.rst`.
