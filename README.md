@@ -90,7 +90,10 @@ configuration hold the core's extracted netlist.
 
 `signoff run --release` was run once on each configuration, all three at
 commit 14f8516. All three ended SIGNOFF PASS, with an empty `signoff/pending`
-and no row out of reach.
+and no row out of reach. `.ci/run` on a clean clone of commit 904dac3, which changes
+only documents and plots after 14f8516, passed with an empty HOME in 496 s on
+8 cores, with 51 tests passed, SIGNOFF PASS on all three configurations and
+the figures of the table to the last digit.
 
 The datasheet is `doc/datasheet.rst`, the loop design and the model are
 described in `doc/design_notes.rst`, and the crossings in `doc/crossings.rst`.
