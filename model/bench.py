@@ -197,27 +197,22 @@ wrdata feedback.txt feedback
 def amplifier_deck(corner, seed):
     """Output offset and supply transfer of one mismatch sample."""
     body = f"""
-* supply with ripple, reference, photodiode capacitance and next stage
-Vdd vdd 0 dc {{vdd}} ac 1
-Iref vdd iref 50u
-Cpd_p inp 0 150f
-Cpd_n inn 0 150f
-Cload_p outp 0 100f
-Cload_n outn 0 100f
-
 Xartia vdd 0 iref inp inn outp outn clk en q sign d5 d4 d3 d2 d1 d0 artia
 {CODE_SOURCES}
 {CONTROL_START}
 op
 let offset = v(outp) - v(outn)
 echo "output_offset = $&offset"
+* ripple on the supply of the fixture
+alter @vdd[acmag] = 1
 ac {SUPPLY_SWEEP}
 let supply = v(outp) - v(outn)
 wrdata supply_seed{seed}.txt supply
 .endc
 """
     path = os.path.join(corner.folder, f"amplifier_seed{seed}.sp")
-    includes = [corner.mismatch_header(seed), corner.netlist, f"{ROOT}/cells/artia.spice"]
+    includes = [corner.mismatch_header(seed), corner.netlist, f"{ROOT}/cells/artia.spice",
+                f"{ROOT}/benches/fixture.spice"]
     spice.write_deck(path, f"model amplifier mismatch sample {seed}", includes, body)
     return path
 
