@@ -90,8 +90,9 @@ configuration hold the core's extracted netlist.
 
 `signoff run --release` was run once on each configuration, all three at
 commit 14f8516. All three ended SIGNOFF PASS, with an empty `signoff/pending`
-and no row out of reach. `.ci/run` on a clean clone of commit 904dac3, which changes
-only documents and plots after 14f8516, passed with an empty HOME in 496 s on
+and no row out of reach. `.ci/run` on a clean clone of commit 277711c, which after
+14f8516 changes documents and plots and takes the model's mismatch decks'
+supply and loads from the bench fixture, passed with an empty HOME in 531 s on
 8 cores, with 51 tests passed, SIGNOFF PASS on all three configurations and
 the figures of the table to the last digit.
 
