@@ -1,6 +1,6 @@
 * StrongARM comparator
 
-.subckt comparator vdd vss clk en inp inn q
+.subckt comparator vdd vss clk en chop avg inp inn q
 
 * Buffer the clock and gate it with en
 * reset is high while clk is high or en is low, so en low parks the latch in reset with no

@@ -111,7 +111,7 @@ def closed_loop_deck(corner):
                 f"alter @vd{bit}[dc] = 0",
             ]
     body = f"""
-Xartia vdd 0 iref inp inn outp outn clk en q sign d5 d4 d3 d2 d1 d0 artia
+Xartia vdd 0 iref inp inn outp outn clk en q sign d5 d4 d3 d2 d1 d0 0 0 artia
 
 * photodiode signal
 Ipd inn inp dc 0 ac 1
@@ -147,7 +147,7 @@ def open_loop_deck(corner):
 Xbias vdd 0 iref vbn vbc vcg vbp vbpc bias
 Xcore vdd 0 inp inn outp outn fbp fbn vcg vbn vbc tia_core
 Xdac vdd 0 vbp vbpc sign d5 d4 d3 d2 d1 d0 inp inn offset_dac
-Xcmp vdd 0 clk en outp outn q comparator
+Xcmp vdd 0 clk en 0 0 outp outn q comparator
 {WIRE_LOADS}
 * break the loop between the outputs and the feedback networks
 * The inductors close it for the operating point only, and the 1 F capacitors tie
@@ -197,7 +197,7 @@ wrdata feedback.txt feedback
 def amplifier_deck(corner, seed):
     """Output offset and supply transfer of one mismatch sample."""
     body = f"""
-Xartia vdd 0 iref inp inn outp outn clk en q sign d5 d4 d3 d2 d1 d0 artia
+Xartia vdd 0 iref inp inn outp outn clk en q sign d5 d4 d3 d2 d1 d0 0 0 artia
 {CODE_SOURCES}
 {CONTROL_START}
 op
@@ -227,7 +227,7 @@ def comparator_deck(corner):
             f"Rinn{copy} inn_src inn{copy} 50",
             f"Cinp{copy} inp{copy} 0 100f",
             f"Cinn{copy} inn{copy} 0 100f",
-            f"X{copy} vdd 0 clk{copy} en inp{copy} inn{copy} q{copy} comparator",
+            f"X{copy} vdd 0 clk{copy} en 0 0 inp{copy} inn{copy} q{copy} comparator",
         ]
     measures = []
     for copy in range(COMPARATOR_COPIES):
