@@ -3,6 +3,9 @@ artia PRBS7 link after calibration
 .include $ROOT/benches/prbs7.spice
 .include $ROOT/benches/startup.spice
 
+* search only, on the 20 MHz clock
+.param clock_period=50e-9 track_on=0 load_on=0 preset_sign=0 preset_code=0
+
 .control
 set num_threads=1
 save outp outn done vdd i(vdd)

@@ -18,6 +18,7 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # Size the core
-# The low utilisation gives a core about 50 um square, so that it holds at
-# least one met4 and one met5 strap of the power grid (27.2 um pitch).
-export CORE_UTILIZATION = 25
+# At 40% the core is about 115 um square, which leaves the resizer and the
+# router room and holds several met4 and met5 straps of the power grid
+# (27.2 um pitch).
+export CORE_UTILIZATION = 40

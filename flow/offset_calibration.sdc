@@ -7,7 +7,7 @@ create_clock -name clk -period 50 [get_ports clk]
 
 # Set port drive and load
 # Each output sees about 10 fF of DAC gate and wire.
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {cmp rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {cmp rst_n track load preset[*]}]
 set_load 0.01 [all_outputs]
 
 # Port delays count from the clk pin, because the DAC and the comparator take
@@ -31,6 +31,11 @@ set_output_delay -clock clk -clock_fall -min 0 [all_outputs]
 # removal is not checked.
 set_max_delay 5 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# Leave the host settings untimed
+# The host holds track, load and preset steady from before the reset release, and the
+# logic reads them only after the release has passed the synchroniser.
+set_false_path -from [get_ports {track load preset[*]}]
 
 # Derate cells and nets by 5%
 set_timing_derate -early 0.95

@@ -4,11 +4,15 @@
 
 module offset_calibration_reset_test;
 
-  localparam int Cases = 3;
+  localparam int Cases = 4;
   localparam int ResetCycles = 4;
   localparam int ReleasedCycles = 12;
-  localparam int FirstDecision = 4;
-  localparam int Outputs = 9;
+  localparam int TrackingCycles = 210;
+  localparam int RestartCycles = 70;
+  localparam int Outputs = 11;
+
+  // Preset plus 22 for the loaded case
+  localparam logic [6:0] Preset = {1'b1, 6'd22};
 
   logic clk = 1'b0;
   logic rst_n;
@@ -24,35 +28,55 @@ module offset_calibration_reset_test;
     logic [5:0] code;
     logic       done;
     logic       cmp_en;
+    logic       chop;
+    logic       avg;
+    logic       load;
+
+    assign load = index == 3;
 
     offset_calibration calibration (
         .clk   (clk),
         .rst_n (rst_n),
         .cmp   (cmp[index]),
+        .track (1'b1),
+        .load  (load),
+        .preset(Preset),
         .sign  (sign),
         .code  (code),
         .done  (done),
-        .cmp_en(cmp_en)
+        .cmp_en(cmp_en),
+        .chop  (chop),
+        .avg   (avg)
     );
 
-    assign outputs[index] = {cmp_en, done, sign, code};
+    assign outputs[index] = {avg, chop, cmp_en, done, sign, code};
   end
 
-  // Name the cases, each with its own search from power-up
-  // The third drives cmp unknown through reset and until the falling edge before the
-  // first decision is read, as a comparator that has not yet decided would. Every
-  // output must stay known, because the search takes no decision before then.
+  // Name the cases, each tracking after its own search or load from power-up
+  // The third drives cmp unknown through each reset and until the falling edge before the
+  // search reads its first decision, as a comparator that has not yet decided would. The
+  // fourth loads a code, so its comparator is parked until tracking's first vote, and its cmp
+  // stays unknown until then. Every output must stay known, because the logic takes no
+  // decision before then.
   function automatic string case_name(int index);
     if (index == 0) return "cmp low";
     if (index == 1) return "cmp high";
-    return "cmp unknown until the first decision";
+    if (index == 2) return "cmp unknown until the first decision";
+    return "loaded, cmp unknown until tracking's first decision";
+  endfunction
+
+  function automatic int first_decision(int index);
+    if (index == 3) return 52;
+    return 4;
   endfunction
 
   function automatic string output_name(int position);
     if (position < 6) return $sformatf("code[%0d]", position);
     if (position == 6) return "sign";
     if (position == 7) return "done";
-    return "cmp_en";
+    if (position == 8) return "cmp_en";
+    if (position == 9) return "chop";
+    return "avg";
   endfunction
 
   // Record every output bit that is x or z, once for each case
@@ -73,35 +97,50 @@ module offset_calibration_reset_test;
     end
   endtask
 
-  // Let the third comparator decide from the falling edge before the first decision
-  always @(negedge clk) begin
-    if (rst_n === 1'b1 && released_cycle >= FirstDecision - 1) cmp[2] <= cmp[2] !== 1'b1;
+  // Let the last two comparators decide from the falling edge before their first decision
+  for (genvar late = 2; late < Cases; late++) begin : decide
+    always @(negedge clk) begin
+      if (rst_n === 1'b1 && released_cycle >= first_decision(late) - 1) cmp[late] <= cmp[late] !== 1'b1;
+    end
   end
+
+  // Hold reset with the clock running, then release it in the low half and follow
+  task automatic reset_and_follow(string phase, int cycles);
+    for (int cycle = 1; cycle <= ResetCycles; cycle++) begin
+      @(posedge clk);
+      #1 check_outputs({phase, " reset"}, cycle);
+    end
+
+    @(negedge clk);
+    #10 rst_n = 1'b1;
+    $display("reset test: %s released at %0t", phase, $realtime);
+    for (int cycle = 1; cycle <= cycles; cycle++) begin
+      @(posedge clk);
+      released_cycle = cycle;
+      #1 check_outputs(phase, cycle);
+    end
+  endtask
 
   initial begin
     int count;
 
     $timeformat(-9, 0, " ns", 0);
-    cmp = {1'bx, 1'b1, 1'b0};
+    cmp = {1'bx, 1'bx, 1'b1, 1'b0};
     for (int index = 0; index < Cases; index++) unknown[index] = '0;
 
-    // Apply reset with the clock running
+    // Apply reset from power-up
     $display("reset test: applying reset");
     #10 rst_n = 1'b0;
-    for (int cycle = 1; cycle <= ResetCycles; cycle++) begin
-      @(posedge clk);
-      #1 check_outputs("reset", cycle);
-    end
+    reset_and_follow("power-up", ReleasedCycles + TrackingCycles);
 
-    // Release reset in the low half and follow the search
-    @(negedge clk);
-    #10 rst_n = 1'b1;
-    $display("reset test: released at %0t", $realtime);
-    for (int cycle = 1; cycle <= ReleasedCycles; cycle++) begin
-      @(posedge clk);
-      released_cycle = cycle;
-      #1 check_outputs("release", cycle);
-    end
+    // Reset in the middle of tracking, in the high half
+    #10 rst_n = 1'b0;
+    released_cycle = 0;
+    cmp[2] = 1'bx;
+    cmp[3] = 1'bx;
+    $display("reset test: reset while tracking at %0t", $realtime);
+    #1 check_outputs("tracking reset", 0);
+    reset_and_follow("restart", RestartCycles);
 
     // Report the count
     count = 0;
