@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from model import eye, noise, search, spice, transfer
+from model import eye, noise, search, spice, track, transfer
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SWEEP = "dec 40 1e5 1e10"
@@ -22,11 +22,22 @@ WORKERS = 2
 RIPPLE_HZ = 200e6
 RIPPLE_PP = 50e-3
 
-# Comparator staircase, in half steps so that no level is exactly zero
+# Comparator staircases, in half steps so that no level is exactly zero
+# A coarse staircase brackets each trip, and a fine one across the bracket resolves it to 0.1 mV.
 STAIR_FIRST_MV = -12.4
 STAIR_STEP_MV = 0.8
 STAIR_LEVELS = 32
+FINE_STEP_MV = 0.1
+FINE_LEVELS = 18
 CLOCK_PERIOD_NS = 8
+
+# Filter step, held long enough for a 1.2 us time constant to settle within 0.1 %
+FILTER_STEP_MV = 10
+FILTER_STEP_NS = 100
+FILTER_STOP_US = 10
+
+# Temperatures of the drift runs
+DRIFT_TEMPERATURES = (-20, 105)
 
 CODE_SOURCES = """
 * comparator idle, DAC code from the bench
@@ -80,15 +91,21 @@ class Corner:
             if not os.path.isfile(path):
                 raise spice.SimulationError(f"{path} is missing")
 
-    def mismatch_header(self, seed):
-        """The corner's header with mismatch switched on and its own seed."""
+    def mismatch_header(self, seed, temperature=None):
+        """The corner's header with mismatch switched on, its own seed, and a temperature if given."""
         with open(self.header) as handle:
             text = handle.read()
         text, switches = re.subn(r"MC_MM_SWITCH=0", "MC_MM_SWITCH=1", text)
         text, seeds = re.subn(r"seed=\d+", f"seed={seed}", text)
         if switches != 1 or seeds != 1:
             raise spice.SimulationError(f"{self.header} has no single mismatch switch and seed")
-        path = os.path.join(self.folder, f"header_seed{seed}.spice")
+        name = f"header_seed{seed}.spice"
+        if temperature is not None:
+            text, temperatures = re.subn(r"(?m)^\.temp[ \t]+\S+[ \t]*$", f".temp {temperature}", text)
+            if temperatures != 1:
+                raise spice.SimulationError(f"{self.header} has no single .temp line")
+            name = f"header_seed{seed}_{temperature}C.spice"
+        path = os.path.join(self.folder, name)
         with open(path, "w") as handle:
             handle.write(text)
         return path
@@ -217,54 +234,136 @@ wrdata supply_seed{seed}.txt supply
     return path
 
 
+def offset_deck(corner, seed, temperature):
+    """Output offset of one mismatch sample at a temperature."""
+    body = f"""
+Xartia vdd 0 iref inp inn outp outn clk en q sign d5 d4 d3 d2 d1 d0 0 0 artia
+{CODE_SOURCES}
+{CONTROL_START}
+op
+let offset = v(outp) - v(outn)
+echo "output_offset = $&offset"
+.endc
+"""
+    path = os.path.join(corner.folder, f"offset_seed{seed}_{temperature}C.sp")
+    includes = [corner.mismatch_header(seed, temperature), corner.netlist, f"{ROOT}/cells/artia.spice",
+                f"{ROOT}/benches/fixture.spice"]
+    spice.write_deck(path, f"model amplifier mismatch sample {seed} at {temperature} C", includes, body)
+    return path
+
+
+def staircase(chop, fine):
+    """Control lines of one staircase pass, chop 0 reading q and chop 1 reading the inverted q."""
+    step_mv = FINE_STEP_MV if fine else STAIR_STEP_MV
+    levels = FINE_LEVELS if fine else STAIR_LEVELS
+    edge = "fall" if chop else "rise"
+    name = f"{'fine' if fine else 'coarse'}{chop}"
+    lines = [
+        f"* {'fine' if fine else 'coarse'} staircase with chop at {chop}",
+        f"tran 0.5n {CLOCK_PERIOD_NS * (levels + 1)}n",
+    ]
+    for copy in range(COMPARATOR_COPIES):
+        lines += [
+            f"meas tran {name}_{copy} when v(q{copy})=$&half {edge}=1 td={CLOCK_PERIOD_NS * 1.2}n",
+            f"let trip = v(base{copy})[0] + {step_mv * 1e-3} * floor(({name}_{copy} - {CLOCK_PERIOD_NS / 2}n)"
+            f" / {CLOCK_PERIOD_NS}n) - {step_mv / 2 * 1e-3}",
+        ]
+        if fine:
+            lines += ["let trip_mv = trip * 1e3", f'echo "trip{chop}_mv_{copy} = $&trip_mv"',
+                      f"alter @vbase{copy}[dc] = {STAIR_FIRST_MV * 1e-3}"]
+        else:
+            # start the fine staircase below the bracket that holds the trip
+            lines += [f"let fine_base = trip - {(FINE_LEVELS - 1) * FINE_STEP_MV / 2 * 1e-3}",
+                      f"alter @vbase{copy}[dc] = $&fine_base"]
+    lines.append(f"alter @vstair_step[dc] = {(STAIR_STEP_MV if fine else FINE_STEP_MV) * 1e-3}")
+    return lines
+
+
 def comparator_deck(corner):
-    """Trip points of comparator copies, each with its own mismatch draw."""
+    """Trip points of comparator copies with chop at 0 and at 1, each copy with its own mismatch draw."""
     copies = []
     for copy in range(COMPARATOR_COPIES):
         copies += [
+            f"Vbase{copy} base{copy} 0 {STAIR_FIRST_MV * 1e-3}",
+            f"Blevel{copy} level{copy} 0 V = v(base{copy}) + v(stair_step) * v(index)",
+            f"Binp{copy} inp_src{copy} 0 V = 0.65 + v(level{copy}) / 2",
+            f"Binn{copy} inn_src{copy} 0 V = 0.65 - v(level{copy}) / 2",
             f"Rclk{copy} clk_src clk{copy} 1k",
-            f"Rinp{copy} inp_src inp{copy} 50",
-            f"Rinn{copy} inn_src inn{copy} 50",
+            f"Rinp{copy} inp_src{copy} inp{copy} 50",
+            f"Rinn{copy} inn_src{copy} inn{copy} 50",
             f"Cinp{copy} inp{copy} 0 100f",
             f"Cinn{copy} inn{copy} 0 100f",
-            f"X{copy} vdd 0 clk{copy} en 0 0 inp{copy} inn{copy} q{copy} comparator",
+            f"X{copy} vdd 0 clk{copy} en chop 0 inp{copy} inn{copy} q{copy} comparator",
         ]
-    measures = []
-    for copy in range(COMPARATOR_COPIES):
-        measures += [
-            f"meas tran rise{copy} when v(q{copy})=$&half rise=1 td={CLOCK_PERIOD_NS * 1.2}n",
-            f"let trip = (stair_first + stair_step * floor((rise{copy} - {CLOCK_PERIOD_NS / 2}n) / {CLOCK_PERIOD_NS}n) - stair_step / 2) * 1e3",
-            f'echo "trip_mv_{copy} = $&trip"',
-        ]
-    stop_ns = CLOCK_PERIOD_NS * (STAIR_LEVELS + 1)
+    passes = staircase(0, False) + staircase(0, True) + ["alter @vchop[dc] = $&vhigh"]
+    passes += staircase(1, False) + staircase(1, True)
+    saved = [f"v(q{copy}) v(base{copy})" for copy in range(COMPARATOR_COPIES)]
     body = f"""
 * supply, enable and clock through the pin resistance, falling every {CLOCK_PERIOD_NS} ns
 Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
+Vchop chop 0 0
 Vclk clk_src 0 PULSE({{vdd}} 0 {CLOCK_PERIOD_NS / 2}n 0.2n 0.2n {CLOCK_PERIOD_NS / 2 - 0.2}n {CLOCK_PERIOD_NS}n)
+.csparam vhigh={{vdd}}
+.csparam half={{vdd / 2}}
 
-* step the input difference 1.5 ns ahead of each clock fall
-.param stair_first={STAIR_FIRST_MV * 1e-3} stair_step={STAIR_STEP_MV * 1e-3}
-.csparam stair_first={STAIR_FIRST_MV * 1e-3}
-.csparam stair_step={STAIR_STEP_MV * 1e-3}
-Bdiff diff 0 V = stair_first + stair_step * max(0, floor((time - {CLOCK_PERIOD_NS / 2 - 1.5}n) / {CLOCK_PERIOD_NS}n))
-Binp inp_src 0 V = 0.65 + v(diff) / 2
-Binn inn_src 0 V = 0.65 - v(diff) / 2
+* step each copy's input difference from its own base, 1.5 ns ahead of each clock fall
+Vstair_step stair_step 0 {STAIR_STEP_MV * 1e-3}
+Bindex index 0 V = max(0, floor((time - {CLOCK_PERIOD_NS / 2 - 1.5}n) / {CLOCK_PERIOD_NS}n))
 
 {chr(10).join(copies)}
 {CONTROL_START}
-save v(vdd) {" ".join(f"v(q{copy})" for copy in range(COMPARATOR_COPIES))}
-tran 0.5n {stop_ns}n
-let half = v(vdd)[0] / 2
+save {" ".join(saved)}
 
-* read the level at which each copy first decides 1
+* read the level at which each copy's decision d first turns 1, with d = q under chop 0 and
+* d = !q under chop 1
 * A copy whose trip lies outside the staircase fails its measure, which voids the run.
-{chr(10).join(measures)}
+{chr(10).join(passes)}
 .endc
 """
     path = os.path.join(corner.folder, "comparator_mismatch.sp")
     includes = [corner.mismatch_header(1), corner.netlist]
     spice.write_deck(path, "model comparator mismatch", includes, body)
+    return path
+
+
+def filter_deck(corner):
+    """Differential step into the comparator's filter, read on its capacitor nodes."""
+    body = f"""
+* comparator idle on the filtered path
+Vdd vdd 0 {{vdd}}
+Ven en 0 0
+Vclk clk 0 {{vdd}}
+Vchop chop 0 0
+Vavg avg 0 {{vdd}}
+
+* step the input difference about the outputs' common mode
+Vstep step 0 pwl(0 0 {FILTER_STEP_NS}n 0 {FILTER_STEP_NS + 0.1}n {FILTER_STEP_MV * 1e-3})
+Binp inp_src 0 V = 0.65 + v(step) / 2
+Binn inn_src 0 V = 0.65 - v(step) / 2
+Rinp inp_src inp 50
+Rinn inn_src inn 50
+Cinp inp 0 100f
+Cinn inn 0 100f
+Xdut vdd 0 clk en chop avg inp inn q comparator
+{CONTROL_START}
+save v(xdut.filt_p) v(xdut.filt_n)
+tran 10n {FILTER_STOP_US}u
+
+* time to 1 - 1/e of the settled step
+let filtered = v(xdut.filt_p) - v(xdut.filt_n)
+meas tran filter_settled find filtered at={FILTER_STOP_US * 1e3 - 10}n
+let one_tau = filter_settled * (1 - exp(-1))
+meas tran filter_crossed when filtered=$&one_tau rise=1
+let tau = filter_crossed - {FILTER_STEP_NS}n
+let settled_mv = filter_settled * 1e3
+echo "filter_tau_s = $&tau"
+echo "filter_settled_mv = $&settled_mv"
+.endc
+"""
+    path = os.path.join(corner.folder, "comparator_filter.sp")
+    includes = [corner.header, corner.netlist]
+    spice.write_deck(path, "model comparator filter", includes, body)
     return path
 
 
@@ -297,9 +396,57 @@ def read_amplifier_sample(corner, seed):
     return offset_mv, frequency, supply
 
 
+def read_drift(corner, seed):
+    """Output offset at the hot end less that at the cold end, in mV, for one mismatch seed."""
+    cold, hot = (spice.read_value(spice.run(offset_deck(corner, seed, temperature), corner.folder),
+                                  "output_offset") * 1e3 for temperature in DRIFT_TEMPERATURES)
+    return hot - cold
+
+
 def read_comparators(corner):
-    log = spice.run(comparator_deck(corner), corner.folder)
-    return np.array([spice.read_value(log, f"trip_mv_{copy}") for copy in range(COMPARATOR_COPIES)])
+    """Trips of each copy with chop at 0 and with chop at 1, in mV."""
+    try:
+        log = spice.run(comparator_deck(corner), corner.folder)
+    except spice.SimulationError as error:
+        raise spice.SimulationError(f"{error} (a trip outside the staircase, or a chop input that does "
+                                    "not swap the comparator's inputs, leaves a measure unmet)") from error
+    return trips_from_log(log)
+
+
+def trips_from_log(log):
+    return tuple(np.array([spice.read_value(log, f"trip{chop}_mv_{copy}") for copy in range(COMPARATOR_COPIES)])
+                 for chop in (0, 1))
+
+
+def check_filter_nodes(netlist):
+    """Stop unless the comparator holds the filter nodes that the time constant is read on."""
+    with open(netlist) as handle:
+        text = handle.read()
+    found = re.search(r"(?ims)^\.subckt\s+comparator\s(.*?)^\.ends", text)
+    if not found:
+        raise spice.SimulationError(f"{netlist} holds no comparator subcircuit")
+    missing = [node for node in ("filt_p", "filt_n")
+               if not re.search(rf"(?im)(?<![\w.]){node}(?![\w.])", found.group(1))]
+    if missing:
+        raise spice.SimulationError(f"the comparator has no node {' or '.join(missing)}, so its filter's "
+                                    "time constant cannot be read")
+
+
+def read_filter(corner):
+    """Time constant of the comparator's filter, in seconds."""
+    check_filter_nodes(corner.netlist)
+    return tau_from_log(spice.run(filter_deck(corner), corner.folder))
+
+
+def tau_from_log(log):
+    tau = spice.read_value(log, "filter_tau_s")
+    settled_mv = spice.read_value(log, "filter_settled_mv")
+    if abs(settled_mv - FILTER_STEP_MV) > 0.01 * FILTER_STEP_MV:
+        raise spice.SimulationError(f"the filter settles at {settled_mv:.4g} mV for a {FILTER_STEP_MV} mV step")
+    if not 0 < tau < FILTER_STOP_US * 1e-6 / 5:
+        raise spice.SimulationError(f"a filter time constant of {tau:.4g} s cannot be read from a "
+                                    f"{FILTER_STOP_US} us run")
+    return tau
 
 
 def main():
@@ -308,9 +455,11 @@ def main():
 
     # simulate the blocks at this corner
     frequency, core, input_density, steps_mv, forward, feedback = read_nominal(corner)
+    tau = read_filter(corner)
     with ThreadPoolExecutor(WORKERS) as pool:
         samples = list(pool.map(lambda seed: read_amplifier_sample(corner, seed), AMPLIFIER_SEEDS))
-    trips_mv = read_comparators(corner)
+        drifts_mv = np.array(list(pool.map(lambda seed: read_drift(corner, seed), AMPLIFIER_SEEDS)))
+    trips_mv, chopped_trips_mv = read_comparators(corner)
 
     # form the closed loop and compare its bandwidth with the core's own
     model = transfer.closed_loop(frequency, forward, feedback)
@@ -335,10 +484,23 @@ def main():
     drawn_trips = search.draw(trip_mean, trip_sigma, SAMPLES, SAMPLE_SEED + 1)
     statistics = search.offset_statistics(drawn_offsets, drawn_trips, steps_mv)
 
+    # draw the chop-1 trips about each sample's residual, and the drift from -20 to 105 C
+    residuals_mv = (trips_mv + chopped_trips_mv) / 2
+    residual_mean, residual_sigma = np.mean(residuals_mv), np.std(residuals_mv, ddof=1)
+    drawn_chopped_trips = 2 * search.draw(residual_mean, residual_sigma, SAMPLES, SAMPLE_SEED + 2) - drawn_trips
+    drift_mean, drift_sigma = np.mean(drifts_mv), np.std(drifts_mv, ddof=1)
+    drawn_drifts = search.draw(drift_mean, drift_sigma, SAMPLES, SAMPLE_SEED + 3)
+
+    # emulate the refinement and the tracking loop
+    print("model: emulating the refinement and the tracking loop", flush=True)
+    tracking = track.emulate(drawn_offsets, drawn_trips, drawn_chopped_trips, drawn_drifts, steps_mv,
+                             frequency, model, output_sigma * 1e3, tau, SAMPLE_SEED + 4)
+
     np.savez(os.path.join(corner.folder, "model.npz"), frequency=frequency, core=core, model=model,
              input_density=input_density, supply_frequency=supply_frequency,
              supply=samples[int(np.argmax(ripple_gains))][2], offsets_mv=offsets_mv, trips_mv=trips_mv,
-             ripple_gain=ripple_gain, output_sigma=output_sigma)
+             ripple_gain=ripple_gain, output_sigma=output_sigma, chopped_trips_mv=chopped_trips_mv,
+             drifts_mv=drifts_mv, filter_tau=tau)
 
     print("model: every figure below comes from the model, fed by this corner's block runs", flush=True)
     figures = {
@@ -354,6 +516,12 @@ def main():
         "comparator_trip_sigma_mv": trip_sigma,
         "dac_step_mv": abs(sum(steps_mv[1])) / search.FULL_SCALE,
         **statistics,
+        "comparator_residual_mean_mv": residual_mean,
+        "comparator_residual_sigma_mv": residual_sigma,
+        "filter_tau_us": tau * 1e6,
+        "amplifier_drift_mean_mv": drift_mean,
+        "amplifier_drift_sigma_mv": drift_sigma,
+        **tracking,
     }
     for name, value in figures.items():
         if not np.isfinite(value):

@@ -5,7 +5,7 @@ import os
 import numpy as np
 import pytest
 
-from model import bench, eye, noise, search, spice, transfer
+from model import bench, eye, noise, search, spice, track, transfer
 
 FREQUENCY = np.logspace(5, 10, 401)
 
@@ -145,6 +145,129 @@ def test_one_pole_transfer_slows_the_edges():
     assert eye.eye(FREQUENCY, slow, 0.0, 200e6, 50e-3, 0.0) < 45e-3
 
 
+# Refinement and tracking
+
+def ideal_chip(offsets_mv, comparator_offsets_mv, shifts=None):
+    """Samples on the ideal 1 mV DAC, with chop-0 trips at -e and chop-1 trips at +e, and no noise."""
+    offsets = np.atleast_1d(np.asarray(offsets_mv, dtype=float))
+    offset = np.broadcast_to(np.asarray(comparator_offsets_mv, dtype=float), offsets.shape)
+    shifts = track.signed_shifts(ideal_steps()) if shifts is None else shifts
+    return track.Chip(offsets, -offset, offset, shifts, 0.0, 1e-6, np.random.default_rng(1))
+
+
+@pytest.mark.parametrize("duty", [0.25, 0.5, 0.8])
+def test_filtered_square_wave(duty):
+    print(f"model test: a square wave of duty {duty} keeps its mean and its RC ripple through the filter")
+    period, tau, count = 1e-6, 2e-6, 4000
+    time = np.arange(count) * period / count
+    filtered = track.rc_filter(time, np.where(time < duty * period, 1.0, 0.0), tau)
+    assert np.mean(filtered) == pytest.approx(duty, rel=1e-6)
+    rising, falling = np.exp(-duty * period / tau), np.exp(-(1 - duty) * period / tau)
+    ripple = (1 - rising) * (1 - falling) / (1 - rising * falling)
+    assert np.ptp(filtered) == pytest.approx(ripple, rel=0.01)
+
+
+def test_filter_follows_steps_and_ramps():
+    tau = 1e-6
+    assert track.lag(1.0, 0.0, 0.0, tau, tau) == pytest.approx(np.exp(-1))
+    print("model test: a ramp of 1 mV/us trails by 1 mV through a 1 us filter")
+    assert track.lag(0.0, 0.0, 10.0, 10e-6, tau) == pytest.approx(9.0 + np.exp(-10))
+
+
+def test_vector_search_matches_the_bitwise_search():
+    print("model test: the noiseless search of 200 samples ends on the codes of the bitwise search")
+    offsets = search.draw(0.0, 30.0, 200, 7)
+    trips = search.draw(0.0, 2.0, 200, 8)
+    chip = ideal_chip(offsets, 0.0)
+    chip.trips = (trips, -trips)
+    track.run_search(chip)
+    for offset, trip, code in zip(offsets, trips, chip.code):
+        sign, magnitude, _ = search.calibrate(offset, trip, ideal_steps())
+        assert code == (magnitude if sign else -magnitude)
+
+
+@pytest.mark.parametrize("offset, comparator_offset, search_code, code, offset_lsb", [
+    (20.3, 2.0, 22, 21, 2),
+    (-20.3, -2.0, -22, -21, 2),
+    (20.3, -2.0, 18, 21, 2),
+    (-20.3, 2.0, -18, -21, 2),
+    (0.4, 0.0, 0, 1, 0),
+])
+def test_refinement_holds_the_chopped_midpoint(offset, comparator_offset, search_code, code, offset_lsb):
+    print(f"model test: {offset} mV with a {comparator_offset} mV comparator ends at {code}, "
+          f"offset {offset_lsb} LSB")
+    chip = ideal_chip(offset, comparator_offset)
+    sign = track.run_search(chip)
+    assert chip.code[0] == search_code
+    assert track.refine(chip, sign)[0] == offset_lsb
+    assert chip.code[0] == code
+    assert abs(chip.output()[0]) <= 1.0
+
+
+@pytest.mark.parametrize("offset, end", [(80.0, 63), (-80.0, -63)])
+def test_refinement_stops_at_the_clamp(offset, end):
+    print(f"model test: an offset of {offset} mV holds the code at {end}")
+    chip = ideal_chip(offset, 0.5)
+    track.refine(chip, track.run_search(chip))
+    assert chip.code[0] == end
+    assert chip.clamped[0]
+
+
+@pytest.mark.parametrize("up, end", [(True, 63), (False, -63)])
+def test_tracking_clamps_and_never_wraps(up, end):
+    print(f"model test: acquisition strides 1, 2, 4, 8, 16, 16 and the clamp at {end}")
+    chip = ideal_chip(0.0, 0.0)
+    loop = track.Loop(np.zeros(1, dtype=int))
+    votes = np.array([up])
+    codes = []
+    for _ in range(9):
+        loop.act(chip, votes, votes)
+        codes.append(int(chip.code[0]))
+    sign = 1 if up else -1
+    assert codes == [sign * code for code in (1, 3, 7, 15, 31, 47, 63, 63, 63)]
+    assert chip.clamped[0]
+
+
+@pytest.mark.parametrize("comparator_offset", [2.6, -2.6])
+def test_owed_moves_bring_the_mean_to_the_zone_centre(comparator_offset):
+    print(f"model test: a step into a {comparator_offset} mV dead zone owes 2 LSB to its centre")
+    # start 0.3 LSB above the zone, whose centre is at code 29.9
+    chip = ideal_chip(29.9, comparator_offset)
+    chip.code = np.array([27])
+    loop = track.Loop(np.array([2]))
+    loop.acquired[:] = True
+    codes = []
+    for _ in range(6):
+        level = chip.output()
+        loop.act(chip, level > chip.trips[0], level > chip.trips[1])
+        codes.append(int(chip.code[0]))
+    assert codes == [28, 28, 29, 30, 30, 30]
+
+
+def test_imbalance_of_a_flat_transfer():
+    print("model test: 50 mV of swing moves the centre 0.5 mV per percent of ones density")
+    assert track.imbalance_mv_per_pct(FREQUENCY, FLAT, 1e-6) == pytest.approx(0.5, rel=0.02)
+
+
+def test_emulation_gives_every_figure():
+    print("model test: 20 samples through the whole emulation give finite figures")
+    offsets = search.draw(0.0, 2.0, 20, 3)
+    trips = search.draw(0.0, 1.5, 20, 4)
+    figures = track.emulate(offsets, trips, -trips, np.zeros(20), ideal_steps(), FREQUENCY, FLAT,
+                            0.0, 1e-6, 5)
+    assert set(figures) == {
+        "refine_worst_mv", "track_acquire_us", "track_centre_worst_mv", "track_wander_lsb",
+        "clamp_samples", "track_dark_ramp_centre_mv", "track_drift_centre_mv",
+        "imbalance_centre_mv_per_pct", "range_codes_worst",
+    }
+    assert all(np.isfinite(value) for value in figures.values())
+    assert figures["refine_worst_mv"] <= 1.0
+    mean_current = np.mean(eye.photodiode_current(np.array(track.prbs7(127)))[1])
+    search_codes = [abs(search.calibrate(offset, trip, ideal_steps())[1]) for offset, trip in zip(offsets, trips)]
+    assert figures["range_codes_worst"] == pytest.approx(
+        max(search_codes) + (mean_current + track.DARK_CURRENT) * 1e3 / 1e-3, abs=1)
+
+
 # Simulation output
 
 def test_missing_table_fails(tmp_path):
@@ -200,6 +323,72 @@ def test_header_without_mismatch_switch_fails(tmp_path):
                            "SIGNOFF_DIR": str(tmp_path)})
     with pytest.raises(spice.SimulationError, match="mismatch switch"):
         corner.mismatch_header(3)
+
+
+def test_header_without_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n.option seed=1\n")
+    netlist.write_text("* cells\n")
+    corner = bench.Corner({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                           "SIGNOFF_DIR": str(tmp_path)})
+    with pytest.raises(spice.SimulationError, match="temp"):
+        corner.mismatch_header(3, -20)
+    header.write_text(".param MC_MM_SWITCH=0\n.option seed=1\n.temp 27\n")
+    assert ".temp -20\n" in open(corner.mismatch_header(3, -20)).read()
+
+
+def trip_log(chop1_value="0.5"):
+    lines = [f"trip0_mv_{copy} = -0.5" for copy in range(bench.COMPARATOR_COPIES)]
+    lines += [f"trip1_mv_{copy} = {chop1_value}" for copy in range(bench.COMPARATOR_COPIES - 1)]
+    return "\n".join(lines) + "\n"
+
+
+def test_trips_read_in_both_chop_states():
+    trips0, trips1 = bench.trips_from_log(trip_log() + f"trip1_mv_{bench.COMPARATOR_COPIES - 1} = 0.7\n")
+    assert trips0 == pytest.approx(np.full(bench.COMPARATOR_COPIES, -0.5))
+    assert trips1[-1] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("log, message", [
+    (trip_log(), "0 times"),
+    (trip_log() + f"trip1_mv_{bench.COMPARATOR_COPIES - 1} = 0.7.1\n", "not a number"),
+])
+def test_garbled_trips_fail(log, message):
+    with pytest.raises(spice.SimulationError, match=message):
+        bench.trips_from_log(log)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("filter_tau_s = 1.0e-6\n", "0 times"),
+    ("filter_tau_s = 1.0e-6\nfilter_settled_mv = 4.2\n", "settles at"),
+    ("filter_tau_s = -3e-9\nfilter_settled_mv = 10\n", "cannot be read"),
+    ("filter_tau_s = 1.0e-6s\nfilter_settled_mv = 10\n", "not a number"),
+])
+def test_garbled_filter_run_fails(log, message):
+    with pytest.raises(spice.SimulationError, match=message):
+        bench.tau_from_log(log)
+
+
+def test_filter_time_constant_is_read():
+    assert bench.tau_from_log("filter_tau_s = 1.05e-6\nfilter_settled_mv = 9.99\n") == pytest.approx(1.05e-6)
+
+
+@pytest.mark.parametrize("cell, message", [
+    (".subckt comparator vdd vss clk en chop avg inp inn q\nR1 inp filt_p 1\n.ends comparator\n", "filt_n"),
+    (".subckt bias vdd vss\n.ends bias\n", "no comparator"),
+])
+def test_comparator_without_filter_nodes_fails(tmp_path, cell, message):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cell)
+    with pytest.raises(spice.SimulationError, match=message):
+        bench.check_filter_nodes(str(netlist))
+
+
+def test_comparator_with_filter_nodes_passes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".SUBCKT comparator a b\nR1 a filt_p 1\nR2 b filt_n 1\n.ENDS\n")
+    bench.check_filter_nodes(str(netlist))
 
 
 @pytest.mark.parametrize("line", ["X1 a 0 nothere", "print v(nowhere)"])
