@@ -13,7 +13,7 @@ VOTE = 3
 MAX_WALK = 16
 SETTLE_CYCLES = 48
 TEST_CYCLES = SETTLE_CYCLES + 2 * VOTE
-ACQ_MAX = 16
+ACQ_MAX = 8
 
 # Clock of the traffic bench
 # The period is off the 2.5 ns data grid, so the decisions walk through every phase of the bit.
@@ -184,48 +184,65 @@ def refine(chip, sign):
 # Tracking, filtered path
 
 class Loop:
-    """Registers of the tracking loop, one entry a sample."""
+    """Registers of the tracking loop, one entry a sample.
 
-    def __init__(self, offset_lsb):
+    A loop starts as the refinement leaves it, acquiring at the widest stride, or acquired at
+    stride 1 as a load leaves it.
+    """
+
+    def __init__(self, offset_lsb, acquired=False):
         count = len(offset_lsb)
         self.offset_lsb = offset_lsb
-        self.stride = np.ones(count, dtype=int)
-        self.acquired = np.zeros(count, dtype=bool)
+        self.stride = np.full(count, 1 if acquired else ACQ_MAX, dtype=int)
+        self.acquired = np.full(count, acquired, dtype=bool)
         self.moved = np.zeros(count, dtype=bool)
         self.moved_up = np.zeros(count, dtype=bool)
         self.before_move = np.zeros(count, dtype=int)
+        self.undone = np.zeros(count, dtype=bool)
+        self.undone_up = np.zeros(count, dtype=bool)
         self.owed = np.zeros(count, dtype=int)
         self.owed_up = np.zeros(count, dtype=bool)
+        self.pending = np.zeros(count, dtype=bool)
+        self.pending_up = np.zeros(count, dtype=bool)
 
     def act(self, chip, above_chop0, above_chop1):
-        """Move, pay an owed LSB, undo, park on the zone edge, or hold, from the two votes."""
+        """Move, wait for a confirmation, pay an owed LSB, undo, park on the zone edge, or hold."""
         code = chip.code
         outside = above_chop0 == above_chop1
+        zone = ~outside
         up = above_chop1
 
-        # double while acquiring, halve at a reversal
-        reversal = self.moved & (self.moved_up != up)
-        doubling = self.moved & ~self.acquired & ~reversal
+        # hold a lone outside result while centred until the next test confirms it
+        confirmed = self.pending & (self.pending_up == up)
+        lone = outside & self.acquired & ~self.moved & (self.owed == 0) & ~confirmed
+        moving = outside & ~lone
+
+        # halve the stride at a reversal
+        reversal = moving & self.moved & (self.moved_up != up)
         stride = np.where(reversal, np.maximum(self.stride // 2, 1), self.stride)
-        stride = np.where(doubling, np.minimum(2 * self.stride, ACQ_MAX), stride)
 
         # sort the zone results
-        paying = ~outside & (self.owed > 0)
-        undoing = ~outside & ~paying & self.moved & (self.stride > 1)
-        parking = ~outside & ~paying & self.moved & (self.stride == 1)
+        paying = zone & (self.owed > 0)
+        undoing = zone & ~paying & self.moved & (self.stride > 1)
+        parking = zone & ~paying & self.moved & (self.stride == 1)
+        parking_undone = zone & ~paying & ~self.moved & self.undone
 
         # update the registers from their old values
-        new_code = np.where(outside, code + np.where(up, stride, -stride), code)
+        new_code = np.where(moving, code + np.where(up, stride, -stride), code)
         new_code = np.where(paying, code + np.where(self.owed_up, 1, -1), new_code)
         new_code = np.where(undoing, self.before_move, new_code)
-        self.before_move = np.where(outside, code, self.before_move)
-        self.stride = np.where(outside, stride, np.where(undoing, self.stride // 2, self.stride))
-        self.acquired = self.acquired | (outside & reversal) | undoing | parking
-        self.owed = np.where(outside, 0, np.where(paying, self.owed - 1,
-                                                  np.where(parking, self.offset_lsb, self.owed)))
-        self.owed_up = np.where(parking, self.moved_up, self.owed_up)
-        self.moved_up = np.where(outside, up, self.moved_up)
-        self.moved = outside
+        self.before_move = np.where(moving, code, self.before_move)
+        self.stride = np.select([moving, undoing, parking_undone], [stride, self.stride // 2, 1], self.stride)
+        self.acquired = self.acquired | parking | parking_undone
+        self.owed = np.select([moving, paying, parking | parking_undone],
+                              [0, self.owed - 1, self.offset_lsb], self.owed)
+        self.owed_up = np.select([parking, parking_undone], [self.moved_up, self.undone_up], self.owed_up)
+        self.undone_up = np.where(undoing, self.moved_up, self.undone_up)
+        self.undone = np.where(undoing, True, self.undone & ~(moving | paying | parking_undone))
+        self.pending_up = np.where(lone, up, self.pending_up)
+        self.pending = lone
+        self.moved_up = np.where(moving, up, self.moved_up)
+        self.moved = moving
         chip.code = new_code
 
 

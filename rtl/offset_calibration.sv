@@ -25,9 +25,9 @@ module offset_calibration (
   // Three decisions a vote, so that one flipped by output noise is outvoted
   localparam int VOTE_LENGTH = 3;
 
-  // Acquisition stops doubling at 16 LSB, so that an overshoot costs at most 16 LSB and six
-  // moves still reach the 45 LSB that a 50 uA stream needs
-  localparam int ACQ_MAX = 16;
+  // Acquisition starts at 8 LSB a move, small enough that an overshoot stays clear of the
+  // clamp, and six moves still reach the 45 LSB that a 50 uA stream needs
+  localparam int ACQ_MAX = 8;
 
   localparam int TEST_CYCLES = SETTLE_CYCLES + 2 * VOTE_LENGTH;
 
@@ -40,7 +40,7 @@ module offset_calibration (
   localparam logic signed [7:0] FULL_SCALE = 8'sd63;
   localparam vote_index_t VOTE_LAST = vote_index_t'(VOTE_LENGTH - 1);
   localparam walk_count_t WALK_LAST = walk_count_t'(MAX_WALK);
-  localparam stride_t STRIDE_LAST = stride_t'(ACQ_MAX);
+  localparam stride_t STRIDE_FIRST = stride_t'(ACQ_MAX);
   localparam timer_t SETTLE_LAST = timer_t'(SETTLE_CYCLES - 1);
   localparam timer_t CHOP0_LAST = timer_t'(SETTLE_CYCLES + VOTE_LENGTH - 1);
   localparam timer_t TEST_LAST = timer_t'(TEST_CYCLES - 1);
@@ -96,8 +96,12 @@ module offset_calibration (
   logic                           moved;
   logic                           moved_up;
   logic   [6:0]                   before_move;
+  logic                           undone;
+  logic                           undone_up;
   logic   [3:0]                   owed;
   logic                           owed_up;
+  logic                           pending;
+  logic                           pending_up;
 
   assign bit_index = 3'd7 - step;
 
@@ -164,20 +168,19 @@ module offset_calibration (
   end
 
   // Choose the tracking move from the two votes
+  // Once the code holds, a lone outside result waits for a second one the same way, so
+  // that the ripple and noise of one test leave a centred code alone.
   logic                           test_end;
   logic                           outside;
+  logic                           unconfirmed;
   logic                           reversal;
   stride_t                        stride_now;
 
-  assign test_end = timer == TEST_LAST;
-  assign outside  = vote_chop0 == majority;
-  assign reversal = moved && moved_up != majority;
-
-  always_comb begin
-    stride_now = stride;
-    if (reversal) stride_now = stride > 1 ? stride >> 1 : stride;
-    else if (moved && !acquired && stride < STRIDE_LAST) stride_now = stride << 1;
-  end
+  assign test_end    = timer == TEST_LAST;
+  assign outside     = vote_chop0 == majority;
+  assign unconfirmed = acquired && !moved && owed == 0 && !(pending && pending_up == majority);
+  assign reversal    = moved && moved_up != majority;
+  assign stride_now  = reversal && stride > 1 ? stride >> 1 : stride;
 
   // Move the code by one LSB or by the stride, clamped at full scale
   logic signed [7:0] move;
@@ -186,8 +189,8 @@ module offset_calibration (
   always_comb begin
     if (phase == Refine) move = walk_direction ? 8'sd1 : -8'sd1;
     else if (!outside)   move = owed_up ? 8'sd1 : -8'sd1;
-    else if (majority)   move = $signed({3'b000, stride_now});
-    else                 move = -$signed({3'b000, stride_now});
+    else if (majority)   move = $signed(8'(stride_now));
+    else                 move = -$signed(8'(stride_now));
   end
 
   assign moved_code = encode(present + move);
@@ -242,8 +245,12 @@ module offset_calibration (
       moved       <= 1'b0;
       moved_up    <= 1'b0;
       before_move <= '0;
+      undone      <= 1'b0;
+      undone_up   <= 1'b0;
       owed        <= '0;
       owed_up     <= 1'b0;
+      pending     <= 1'b0;
+      pending_up  <= 1'b0;
     end else begin
       case (phase)
         Search: begin
@@ -288,6 +295,7 @@ module offset_calibration (
             // Keep half the span, the comparator's offset, in whole LSB
             {sign, code} <= midpoint;
             offset_lsb   <= 4'(twice_span_size >> 2);
+            stride       <= STRIDE_FIRST;
             cmp_en       <= 1'b0;
             avg          <= 1'b1;
             phase        <= Track;
@@ -319,35 +327,55 @@ module offset_calibration (
           if (test_end) begin
             cmp_en <= 1'b0;
 
-            // Move on a mean outside the dead zone, doubling while acquiring
-            if (outside) begin
+            // Note a lone outside result while holding
+            if (outside && unconfirmed) begin
+              pending    <= 1'b1;
+              pending_up <= majority;
+
+            // Move on a mean outside the dead zone, halving the stride at a reversal
+            end else if (outside) begin
               {sign, code} <= moved_code;
               before_move  <= {sign, code};
               stride       <= stride_now;
               moved        <= 1'b1;
               moved_up     <= majority;
+              undone       <= 1'b0;
               owed         <= '0;
-              if (reversal) acquired <= 1'b1;
+              pending      <= 1'b0;
 
-            // Pay the moves owed from the zone edge to its centre
-            end else if (owed != 0) begin
-              {sign, code} <= moved_code;
-              owed         <= owed - 1'b1;
-              moved        <= 1'b0;
+            end else begin
+              pending <= 1'b0;
 
-            // Undo a large step into the zone and halve it
-            end else if (moved && stride > 1) begin
-              {sign, code} <= before_move;
-              stride       <= stride >> 1;
-              acquired     <= 1'b1;
-              moved        <= 1'b0;
+              // Pay the moves owed from the zone edge to its centre
+              if (owed != 0) begin
+                {sign, code} <= moved_code;
+                owed         <= owed - 1'b1;
+                moved        <= 1'b0;
+                undone       <= 1'b0;
 
-            // Park on the zone edge and owe the offset's LSB to its centre
-            end else if (moved) begin
-              owed     <= offset_lsb;
-              owed_up  <= moved_up;
-              acquired <= 1'b1;
-              moved    <= 1'b0;
+              // Undo a large step into the zone and halve it
+              end else if (moved && stride > 1) begin
+                {sign, code} <= before_move;
+                stride       <= stride >> 1;
+                undone       <= 1'b1;
+                undone_up    <= moved_up;
+                moved        <= 1'b0;
+
+              // Park on the zone edge and owe the offset's LSB to its centre
+              end else if (moved) begin
+                owed     <= offset_lsb;
+                owed_up  <= moved_up;
+                acquired <= 1'b1;
+                moved    <= 1'b0;
+
+              // Park where the undone move started, which the last two tests put on the edge
+              end else if (undone) begin
+                owed     <= offset_lsb;
+                owed_up  <= undone_up;
+                stride   <= 1;
+                acquired <= 1'b1;
+                undone   <= 1'b0;
+              end
             end
           end
         end

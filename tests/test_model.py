@@ -213,35 +213,86 @@ def test_refinement_stops_at_the_clamp(offset, end):
     assert chip.clamped[0]
 
 
+def run_votes(loop, chip, results):
+    """Act on a list of results, each UP, DOWN or ZONE, and return the code after each."""
+    votes = {"UP": (True, True), "DOWN": (False, False), "ZONE": (True, False)}
+    codes = []
+    for result in results:
+        above_chop0, above_chop1 = votes[result]
+        loop.act(chip, np.array([above_chop0]), np.array([above_chop1]))
+        codes.append(int(chip.code[0]))
+    return codes
+
+
 @pytest.mark.parametrize("up, end", [(True, 63), (False, -63)])
 def test_tracking_clamps_and_never_wraps(up, end):
-    print(f"model test: acquisition strides 1, 2, 4, 8, 16, 16 and the clamp at {end}")
+    print(f"model test: acquisition strides of 8 with no doubling, then the clamp at {end}")
     chip = ideal_chip(0.0, 0.0)
     loop = track.Loop(np.zeros(1, dtype=int))
-    votes = np.array([up])
-    codes = []
-    for _ in range(9):
-        loop.act(chip, votes, votes)
-        codes.append(int(chip.code[0]))
+    codes = run_votes(loop, chip, ["UP" if up else "DOWN"] * 9)
     sign = 1 if up else -1
-    assert codes == [sign * code for code in (1, 3, 7, 15, 31, 47, 63, 63, 63)]
+    assert codes == [sign * code for code in (8, 16, 24, 32, 40, 48, 56, 63, 63)]
     assert chip.clamped[0]
+
+
+def test_reversal_halves_the_stride():
+    print("model test: reversals after strides of 8 halve them to 4, 2 and 1")
+    chip = ideal_chip(0.0, 0.0)
+    loop = track.Loop(np.zeros(1, dtype=int))
+    codes = run_votes(loop, chip, ["UP", "UP", "DOWN", "UP", "DOWN", "DOWN"])
+    assert codes == [8, 16, 12, 14, 13, 12]
+    assert loop.stride[0] == 1
+    assert not loop.acquired[0]
+
+
+def test_lone_outside_result_waits_for_its_confirmation():
+    print("model test: a centred loop moves only on a second outside result in the same direction")
+    chip = ideal_chip(0.0, 0.0)
+    chip.code = np.array([30])
+    loop = track.Loop(np.zeros(1, dtype=int), acquired=True)
+    codes = run_votes(loop, chip, ["UP", "ZONE", "UP", "DOWN", "UP", "UP"])
+    assert codes == [30, 30, 30, 30, 30, 31]
+    assert loop.moved[0] and not loop.pending[0]
+
+    # a moved loop needs no confirmation
+    assert run_votes(loop, chip, ["UP"]) == [32]
+
+
+def test_zone_after_an_undo_parks_and_owes_the_offset():
+    print("model test: a zone result after an undo parks on the edge at stride 1 and owes 2 LSB")
+    chip = ideal_chip(0.0, 0.0)
+    chip.code = np.array([10])
+    loop = track.Loop(np.array([2]))
+    codes = run_votes(loop, chip, ["UP", "ZONE"])
+    assert codes == [18, 10]
+    assert loop.stride[0] == 4 and loop.undone[0]
+    codes = run_votes(loop, chip, ["ZONE"])
+    assert codes == [10]
+    assert loop.stride[0] == 1 and loop.acquired[0] and not loop.undone[0]
+    assert loop.owed[0] == 2
+    assert run_votes(loop, chip, ["ZONE", "ZONE", "ZONE"]) == [11, 12, 12]
+
+
+def test_downward_undo_owes_downward():
+    chip = ideal_chip(0.0, 0.0)
+    chip.code = np.array([-10])
+    loop = track.Loop(np.array([1]))
+    assert run_votes(loop, chip, ["DOWN", "ZONE", "ZONE", "ZONE", "ZONE"]) == [-18, -10, -10, -11, -11]
 
 
 @pytest.mark.parametrize("comparator_offset", [2.6, -2.6])
 def test_owed_moves_bring_the_mean_to_the_zone_centre(comparator_offset):
-    print(f"model test: a step into a {comparator_offset} mV dead zone owes 2 LSB to its centre")
+    print(f"model test: a confirmed step into a {comparator_offset} mV dead zone owes 2 LSB to its centre")
     # start 0.3 LSB above the zone, whose centre is at code 29.9
     chip = ideal_chip(29.9, comparator_offset)
     chip.code = np.array([27])
-    loop = track.Loop(np.array([2]))
-    loop.acquired[:] = True
+    loop = track.Loop(np.array([2]), acquired=True)
     codes = []
-    for _ in range(6):
+    for _ in range(7):
         level = chip.output()
         loop.act(chip, level > chip.trips[0], level > chip.trips[1])
         codes.append(int(chip.code[0]))
-    assert codes == [28, 28, 29, 30, 30, 30]
+    assert codes == [27, 28, 28, 29, 30, 30, 30]
 
 
 def test_imbalance_of_a_flat_transfer():

@@ -33,7 +33,7 @@ constexpr int vote_length = 3;
 constexpr int max_walk = 16;
 constexpr int settle_cycles = 48;
 constexpr int test_cycles = settle_cycles + 2 * vote_length;
-constexpr int acquisition_max = 16;
+constexpr int acquisition_stride = 8;
 
 // Time the plant on the 20 MHz clock, with a filter of 1 us on the averaged path
 constexpr double half_period_ns = 25;
@@ -58,6 +58,16 @@ struct State {
 constexpr State reset_state{0, 0, 0, 1, 0, 0};
 
 int signed_code(const State& state) { return state.sign ? state.code : -state.code; }
+
+// Count the tracking rules that the algorithm took
+struct Rules {
+  int lone = 0;
+  int confirmed = 0;
+  int undone = 0;
+  int parked_after_undo = 0;
+  int owed_after_undo = 0;
+  int paid_after_undo = 0;
+};
 
 struct Case {
   std::string label;
@@ -133,6 +143,7 @@ class Algorithm {
   const State& state() const { return now_; }
   int refined() const { return refined_; }
   int offset_lsb() const { return offset_lsb_; }
+  const Rules& rules() const { return rules_; }
 
   void reset() { *this = Algorithm(track_, load_, preset_sign_, preset_code_); }
 
@@ -214,6 +225,7 @@ class Algorithm {
       now_.chop = 0;
       now_.avg = 1;
       now_.cmp_en = 0;
+      stride_ = acquisition_stride;
       phase_ = Phase::track;
       return;
     }
@@ -259,37 +271,58 @@ class Algorithm {
   }
 
   void act(int above_chop0, int above_chop1) {
-    // Move on a mean outside the dead zone
+    // Wait for a second outside result while holding, or move and halve at a reversal
     if (above_chop0 == above_chop1) {
       const int direction = above_chop0 ? 1 : -1;
-      if (moved_ == -direction) {
-        stride_ = std::max(stride_ / 2, 1);
-        acquired_ = true;
-      } else if (moved_ == direction && !acquired_) {
-        stride_ = std::min(stride_ * 2, acquisition_max);
+      if (acquired_ && moved_ == 0 && owed_ == 0 && pending_ != direction) {
+        pending_ = direction;
+        ++rules_.lone;
+        return;
       }
+      if (pending_ == direction) ++rules_.confirmed;
+      owed_after_undo_ = false;
+      if (moved_ == -direction) stride_ = std::max(stride_ / 2, 1);
       before_move_ = now_;
       set(value() + direction * stride_);
       moved_ = direction;
       owed_ = 0;
+      pending_ = 0;
+      undone_ = 0;
       return;
     }
 
-    // Pay the owed moves, hold, undo a large step, or park on the zone edge
+    // Pay the owed moves, undo a large step, park on the zone edge, or hold
+    pending_ = 0;
     if (owed_ > 0) {
       set(value() + owed_direction_);
       --owed_;
+      moved_ = 0;
+      undone_ = 0;
+      if (owed_after_undo_) ++rules_.paid_after_undo;
     } else if (moved_ != 0 && stride_ > 1) {
       now_.sign = before_move_.sign;
       now_.code = before_move_.code;
       stride_ /= 2;
-      acquired_ = true;
+      undone_ = moved_;
+      moved_ = 0;
+      ++rules_.undone;
     } else if (moved_ != 0) {
       owed_ = offset_lsb_;
       owed_direction_ = moved_;
       acquired_ = true;
+      moved_ = 0;
+      owed_after_undo_ = false;
+    } else if (undone_ != 0) {
+      owed_ = offset_lsb_;
+      owed_direction_ = undone_;
+      stride_ = 1;
+      acquired_ = true;
+      undone_ = 0;
+      ++rules_.parked_after_undo;
+      rules_.owed_after_undo = owed_;
+      rules_.paid_after_undo = 0;
+      owed_after_undo_ = true;
     }
-    moved_ = 0;
   }
 
   int track_;
@@ -316,14 +349,19 @@ class Algorithm {
   int stride_ = 1;
   int moved_ = 0;
   State before_move_ = reset_state;
+  int undone_ = 0;
   int owed_ = 0;
   int owed_direction_ = 0;
+  int pending_ = 0;
+  bool owed_after_undo_ = false;
+  Rules rules_;
 };
 
 // Model the amplifier output and the chopped comparator
 // The output at code 0 is the dark offset until traffic starts, then the stream's
 // mean, which can drift linearly. The averaged path is a first-order filter of the
-// output. Each decision adds seeded Gaussian noise to the comparator's input. An
+// output. Each decision adds seeded Gaussian noise to the comparator's input, and a burst
+// can add a step to it for some cycles, as ripple that outlasts the votes of a test. An
 // alternating comparator instead inverts its output at every decision, so that the
 // last decision of each vote settles it and a chop taken from the wrong cycle shows.
 struct Conditions {
@@ -332,6 +370,9 @@ struct Conditions {
   long drift_uv = 0;
   long comparator_uv = 0;
   long noise_uv = 0;
+  long burst_uv = 0;
+  int burst_start = 0;
+  int burst_cycles = 0;
   bool alternate = false;
 };
 
@@ -357,13 +398,14 @@ class Plant {
   }
 
   // Decide under the chop and path that the logic drives in this low phase
-  int decide(double output_uv, int chop, int avg) {
+  int decide(int cycle, double output_uv, int chop, int avg) {
     if (conditions_.alternate) {
       last_ = !last_;
       return last_;
     }
 
-    const double input_uv = avg ? filtered_uv_ : output_uv;
+    const bool burst = cycle >= conditions_.burst_start && cycle < conditions_.burst_start + conditions_.burst_cycles;
+    const double input_uv = (avg ? filtered_uv_ : output_uv) + (burst ? conditions_.burst_uv : 0);
     const double noise_uv = conditions_.noise_uv ? conditions_.noise_uv * gaussian() : 0.0;
     const double seen_uv = chop ? -input_uv : input_uv;
     return seen_uv + conditions_.comparator_uv + noise_uv > 0;
@@ -402,6 +444,8 @@ struct Outcome {
   int refine_end = 0;
   int refined = 0;
   std::vector<int> codes;
+  Rules rules;
+  int offset_lsb = 0;
 };
 
 class Bench {
@@ -509,7 +553,7 @@ class Bench {
       dut_->cmp = !dut_->cmp;
     } else if (dut_->cmp_en && plant_) {
       const double output = plant_->output_uv(plant_cycle_, signed_code(observed()));
-      dut_->cmp = plant_->decide(output, dut_->chop, dut_->avg);
+      dut_->cmp = plant_->decide(plant_cycle_, output, dut_->chop, dut_->avg);
     } else if (dut_->cmp_en) {
       dut_->cmp = output_uv(offset_uv_, dut_->sign, dut_->code) > 0;
     }
@@ -625,6 +669,9 @@ class Bench {
       plant_->settle(plant_->output_uv(plant_cycle_, value));
       ++plant_cycle_;
     }
+
+    outcome.rules = algorithm.rules();
+    outcome.offset_lsb = algorithm.offset_lsb();
   }
 
   std::unique_ptr<Voffset_calibration> dut_;
@@ -762,7 +809,7 @@ void check_tracking(Bench& bench, const Scenario& test, const Outcome& outcome, 
   int worst_step = 0;
   for (int index = outcome.refine_end; index < cycles; ++index)
     worst_step = std::max(worst_step, std::abs(outcome.codes[index] - outcome.codes[index - 1]));
-  bench.check("no move larger than the largest step", worst_step <= acquisition_max,
+  bench.check("no move larger than the largest step", worst_step <= acquisition_stride,
               format("largest move %.0f LSB", worst_step));
 }
 
@@ -793,6 +840,25 @@ Scenario loaded(const std::string& label, int track, int preset, long traffic_uv
   test.preset_sign = preset > 0;
   test.preset_code = std::abs(preset);
   return test;
+}
+
+// Add a burst at the comparator's input over some tests, counted from the cycle that
+// tracking starts in
+// The burst runs from the middle of the first test's settling to the middle of the next
+// settling after the last, so that it covers every decision of those tests and no other.
+Scenario with_burst(Scenario test, int track_cycle, int first_test, int tests, long burst_uv) {
+  test.conditions.burst_uv = burst_uv;
+  test.conditions.burst_start = track_cycle - 1 + first_test * test_cycles + settle_cycles / 2;
+  test.conditions.burst_cycles = tests * test_cycles;
+  return test;
+}
+
+// Count the code changes from a cycle on
+int code_changes(const Outcome& outcome, int from_cycle) {
+  int changes = 0;
+  for (std::size_t index = std::max(from_cycle, 1); index < outcome.codes.size(); ++index)
+    changes += outcome.codes[index] != outcome.codes[index - 1];
+  return changes;
 }
 
 std::string conditions_text(const Conditions& conditions) {
@@ -933,6 +999,65 @@ int main(int argc, char** argv) {
     std::printf("case %s, %s, traffic %+ld uV drifting %+ld uV: final %+d\n", test.label.c_str(),
                 conditions_text(test.conditions).c_str(), test.conditions.traffic_uv, test.conditions.drift_uv,
                 outcome.codes.back());
+  }
+
+  // Hold a centred code through one outside test, after a load and after acquisition
+  // Each run is compared with the same run without the burst, whose noise draws are the
+  // same, so the code must follow it exactly.
+  {
+    Scenario loaded_test = loaded("one outside test after a load", 1, -28, -27600, 2100, 12);
+    loaded_test.conditions.noise_uv = 300;
+    const Scenario acquired_test = traffic("one outside test after acquisition", 1000, 23500, 2400, 300, 30);
+    const struct {
+      Scenario test;
+      int first_test;
+      long burst_uv;
+    } holds[] = {{loaded_test, 4, 6000}, {acquired_test, 24, -6000}};
+
+    for (const auto& hold : holds) {
+      const Outcome clean = bench.run(hold.test);
+      const Scenario test = with_burst(hold.test, clean.refine_end, hold.first_test, 1, hold.burst_uv);
+      const Outcome outcome = bench.run(test);
+      bench.check_value("lone outside results", outcome.rules.lone, 1);
+      bench.check_value("confirmed outside results", outcome.rules.confirmed, 0);
+      int same = outcome.codes.size() == clean.codes.size();
+      for (std::size_t index = 0; same && index < outcome.codes.size(); ++index)
+        same = outcome.codes[index] == clean.codes[index];
+      bench.check("code unmoved by the burst", same,
+                  format("final code %.0f, %.0f without the burst", outcome.codes.back(), clean.codes.back()));
+      std::printf("case %s, burst %+ld uV in test %d: %d lone outside result, final %+d, %+d without the burst\n",
+                  test.label.c_str(), hold.burst_uv, hold.first_test, outcome.rules.lone, outcome.codes.back(),
+                  clean.codes.back());
+    }
+
+    // Move one LSB once a second outside test confirms the first
+    Scenario confirm_test = loaded_test;
+    confirm_test.label = "two outside tests after a load";
+    confirm_test = with_burst(confirm_test, load_cycle, 4, 2, 6000);
+    const Outcome outcome = bench.run(confirm_test);
+    bench.check_value("lone outside results", outcome.rules.lone, 1);
+    bench.check_value("confirmed outside results", outcome.rules.confirmed, 1);
+    bench.check_value("code changes", code_changes(outcome, load_cycle), 1);
+    bench.check_value("confirmed move", outcome.codes.back(), -27);
+    std::printf("case %s, burst +6000 uV in tests 4 and 5: %d lone, %d confirmed, final %+d\n",
+                confirm_test.label.c_str(), outcome.rules.lone, outcome.rules.confirmed, outcome.codes.back());
+  }
+
+  // Undo an overshoot into the zone, then park where it started and pay the owed moves
+  {
+    const Scenario test = traffic("zone result after an undo", 1000, 24200, -3100, 300, 30);
+    const Outcome outcome = bench.run(test);
+    check_refinement(bench, test, outcome);
+    check_tracking(bench, test, outcome, 8);
+    const Rules& rules = outcome.rules;
+    bench.check("undone and parked", rules.undone > 0 && rules.parked_after_undo == 1,
+                format("%.0f undone moves, %.0f parked after an undo", rules.undone, rules.parked_after_undo));
+    bench.check("owed the comparator's offset", rules.owed_after_undo == outcome.offset_lsb && outcome.offset_lsb > 0,
+                format("owed %.0f LSB, offset %.0f LSB", rules.owed_after_undo, outcome.offset_lsb));
+    bench.check_value("owed moves paid", rules.paid_after_undo, rules.owed_after_undo);
+    std::printf("case %s, %s, traffic %+ld uV: %d undone, owed %d LSB and paid %d, final %+d\n", test.label.c_str(),
+                conditions_text(test.conditions).c_str(), test.conditions.traffic_uv, rules.undone,
+                rules.owed_after_undo, rules.paid_after_undo, outcome.codes.back());
   }
 
   // Load a stored code with track low and high
