@@ -53,6 +53,7 @@ let below = 0
 let above = 0
 let decision_ns = 0
 let trip_direct_chop0_mv = 0
+let trip_direct_mv = 0
 let trip_direct_chop1_mv = 0
 let trip_filtered_chop0_mv = 0
 let trip_filtered_chop1_mv = 0
@@ -178,10 +179,12 @@ end
 
 * Report the trips, then the residuals in the chop 0 sign
 let trip_direct_chop0_mv = direct_chop0 * 1e3
+let trip_direct_mv = abs(trip_direct_chop0_mv)
 let trip_direct_chop1_mv = direct_chop1 * 1e3
 let trip_filtered_chop0_mv = filtered_chop0 * 1e3
 let trip_filtered_chop1_mv = filtered_chop1 * 1e3
 echo "trip_direct_chop0_mv = $&trip_direct_chop0_mv"
+echo "trip_direct_mv = $&trip_direct_mv"
 echo "trip_direct_chop1_mv = $&trip_direct_chop1_mv"
 echo "trip_filtered_chop0_mv = $&trip_filtered_chop0_mv"
 echo "trip_filtered_chop1_mv = $&trip_filtered_chop1_mv"

@@ -4,10 +4,11 @@ artia tracking in PRBS7 traffic from a loaded code
 .include $ROOT/benches/startup.spice
 
 * tracking from a code restored near the centre, with the clock off the data grid
-* The DAC drives inn only, so the 25 uA mean of the stream takes about 50 uA, 45 codes of
-* 1.12 uA, at sign 0. The 50.125 ns period walks the loop's kicks, chop toggles and code
-* steps through every phase of the 2.5 ns bit.
-.param clock_period=50.125e-9 track_on=1 load_on=1 preset_sign=0 preset_code=45
+* The DAC drives inn only, so the 25 uA mean of the stream takes about 50 uA at sign 0. One
+* code moves the output as about 1.03 uA of photocurrent does, so 48 codes are near the
+* centre. The 50.125 ns period walks the loop's kicks, chop toggles and code steps through
+* every phase of the 2.5 ns bit.
+.param clock_period=50.125e-9 track_on=1 load_on=1 preset_sign=0 preset_code=48
 .param one_current=50u
 
 * photodiode current, 0 to 50 uA
@@ -41,7 +42,14 @@ meas tran power_w avg supply_power from=1000n to=6610n
 let power_mw = power_w * 1000
 print power_mw
 
-* write the pattern section for the eye script
+* write the code and the loop's controls for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata track_code.txt signed_code v(cmp_en) v(chop)
+
+* write the pattern section for the eye script, as plain columns
+unset wr_singlescale
+unset wr_vecnames
 let vdiff = v(outp) - v(outn)
 linearize vdiff
 wrdata track_wave.txt vdiff

@@ -43,10 +43,11 @@ Xcross_n_p swap_n chop_b sel_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as
 * Isolate the pair's gates
 * The gates jump about 0.2 V when the tail rises. The resistors hold that kick charge on the
 * gates while the pair decides, so that little of it crosses the switches, and they travel
-* with the pair when chopped, so their own mismatch cancels. They slow the decision from
-* 2.6 to 3.7 ns at ss_cold.
-XRiso_p swap_p gate_p vss sky130_fd_pr__res_high_po w=0.35 l=9.3 $ 10 kOhm, 20 kOhm would near 4.5 ns at ss_cold
-XRiso_n swap_n gate_n vss sky130_fd_pr__res_high_po w=0.35 l=9.3 $ same as XRiso_p
+* with the pair when chopped, so their own mismatch cancels in the residual. The gates are
+* still recovering through them at the decision, so their mismatch is a raw trip offset,
+* near 0.7 mV per percent for a narrow 10 kOhm strip. Wide strips make it negligible.
+XRiso_p swap_p gate_p vss sky130_fd_pr__res_high_po w=2 l=28.6 $ 5 kOhm, keeps the decision near 3.6 ns at ss_cold with the larger pair
+XRiso_n swap_n gate_n vss sky130_fd_pr__res_high_po w=2 l=28.6 $ same as XRiso_p
 
 * Buffer the clock and gate it with en
 * reset is high while clk is high or en is low, so en low parks the latch in reset with no
@@ -63,8 +64,8 @@ Xgate_en_p reset en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 a
 * its gm/Id is high and the latch mismatch is divided by a large gain. L 0.25 keeps the
 * threshold about 0.1 V below that of a long device at the cost of some roll-off.
 Xtail tail reset vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ strong switch, keeps the tail near vdd
-Xinput_p drain_p gate_p tail vdd sky130_fd_pr__pfet_01v8 w=46 l=0.25 nf=8 as=6.67 ad=6.67 ps=48.32 pd=48.32 $ WL 11.5 um2 for 2.44 mV pair sigma, inverted channel 91 fF at 0.65 V
-Xinput_n drain_n gate_n tail vdd sky130_fd_pr__pfet_01v8 w=46 l=0.25 nf=8 as=6.67 ad=6.67 ps=48.32 pd=48.32 $ same as Xinput_p
+Xinput_p drain_p gate_p tail vdd sky130_fd_pr__pfet_01v8 w=92 l=0.25 nf=16 as=13.34 ad=13.34 ps=96.64 pd=96.64 $ WL 23 um2 for 1.7 mV pair sigma, inverted channel 182 fF at 0.65 V
+Xinput_n drain_n gate_n tail vdd sky130_fd_pr__pfet_01v8 w=92 l=0.25 nf=16 as=13.34 ad=13.34 ps=96.64 pd=96.64 $ same as Xinput_p
 
 * Regenerate
 * latch_n rises when gate_p is above gate_n (inp above inn at chop low), because Xinput_n

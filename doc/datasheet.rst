@@ -7,8 +7,10 @@ photodiode (0 to 50 uA, up to 150 fF on each input) into a differential
 voltage at 65 dBOhm over more than 300 MHz, and drives a next stage of 100 fF
 a side. After reset, with the photodiode dark, it trims its own output offset:
 a successive-approximation search on a 20 MHz clock sets a sign-magnitude
-current DAC at the inputs from the decisions of an on-chip comparator, and
-holds the code until the next reset.
+current DAC at the inputs from the decisions of an on-chip comparator. With
+track low the code is then held until the next reset. With track high a
+chopped refinement removes the comparator's own offset, and a background loop
+then holds the mean of the traffic, read through a 1 us filter, at 0 V.
 
 The amplifier has three stages inside a shunt-shunt loop: common-gate input
 buffers, a resistor-loaded common-source pair and source-follower outputs.
@@ -51,10 +53,17 @@ the calibration logic is the module ``offset_calibration`` in
      - 20 MHz clock of the comparator and the logic, through about 1 kOhm
    * - q
      - output
-     - comparator decision, 1 when outp is above outn; logic input cmp
+     - comparator decision, 1 when outp is above outn (chop low); logic input cmp
    * - cmp_en
      - input
      - comparator enable, from the logic
+   * - chop
+     - input
+     - swaps the comparator's inputs when high, from the logic
+   * - avg
+     - input
+     - comparator reads the filtered outputs when high and the outputs
+       themselves when low, from the logic
    * - sign, d5 to d0
      - input
      - DAC sign and code, from the logic (sign 1 sends current into inp)
@@ -63,7 +72,16 @@ the calibration logic is the module ``offset_calibration`` in
      - asynchronous reset of the search, active low
    * - done
      - logic output
-     - high once the code is held
+     - high once the search has ended or a stored code is loaded
+   * - track
+     - logic input
+     - static mode: low for the search alone, high for the refinement and the
+       background loop
+   * - load, preset[6:0]
+     - logic input
+     - load high takes preset (preset[6] is the sign, preset[5:0] the
+       magnitude) as the code in place of the search, as a restore after
+       power-up; static
 
 Operating conditions
 --------------------
@@ -396,8 +414,72 @@ code that leaves the output on the side of the comparator's trip point, so the
 residual lies within one DAC step of that trip point. An offset beyond
 the DAC's range (63 steps, about 60 mV) ends at full scale.
 
+Background mode
+---------------
+
+Set track high before reset release. The search then runs on the direct path
+exactly as with track low and ends in cycle 10, but cmp_en stays high. From
+the next edge the refinement runs in the dark: chop is high, and the code
+walks one LSB at a time from the search's code until the inverted decision
+flips, each step decided by a majority of three decisions. The code then
+holds the midpoint of the chop-0 and chop-1 thresholds, which cancels the
+comparator's offset, and the walk's length gives that offset in whole LSB.
+The walk moves the output only between the two thresholds, so the offset in
+cycle 16 is still within the specification's 10 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rising edge after reset release
+     - Action, track high
+   * - 1 to 10
+     - the search, as with track low; done rises in cycle 10, cmp_en stays high
+       and chop rises
+   * - 11 onwards
+     - votes of three decisions with chop high, one code step after each vote,
+       at most 16 steps
+   * - by 62
+     - the midpoint is applied, chop falls, avg rises and cmp_en falls
+   * - every 54 cycles
+     - a tracking test: 48 idle cycles, three decisions with chop low, three
+       with chop high, then the code step
+
+In a tracking test the filtered mean is above both chop thresholds, below
+both, or between them. The code steps only when both agree. After the
+refinement the first steps are 8 LSB, halved at each reversal and whenever a
+step lands between the thresholds, and once the steps are one LSB the code
+parks on the edge of that zone and moves in by the comparator's offset. A
+lone outside test while the code holds is acted on only when the next test
+agrees. The code clamps at plus and minus 63 and never wraps.
+
+With load high the logic skips the search and the refinement, takes preset
+at the first edge after reset release, and raises done. With track low the
+code is then held, and with track high tracking starts from it with one-LSB
+steps. A loaded code has no measured comparator offset, so the loop parks on
+the zone edge, within the comparator's offset of 0 V.
+
+Reset is for the dark only. A reset during traffic reruns the search and the
+refinement on live data, and the code they leave is wrong until tracking has
+acquired again.
+
+Tracking holds the mean of the traffic at 0 V, so it needs DC-balanced
+traffic (scrambled or coded). A stream that is not balanced moves the centre
+by the swing times its imbalance, about 0.9 mV per percent of ones density at
+tt and 1.07 mV at ss_hot in the model (run M).
+
+The DAC drives inn only, so a mean photocurrent I takes 2 I of DAC current:
+for a 0 to 50 uA stream about 49 codes at tt, where one code moves the output
+as 1.03 uA of photocurrent does. Each sample needs its search code, plus
+2 (I + I_dark) over that current, within the 63 codes. With a dark current of
+2 uA the model's worst sample over 1000 needs 65.8 codes at tt and 64.2 at
+ss_hot (run M), beyond the 60 codes of the budget, and 1 of 1000 samples
+reaches the clamp during acquisition.
+
 Slicing the output
 ------------------
+
+With track high the loop holds the eye's centre near 0 V, and the next stage
+can slice at 0 V. The rest of this section is for track low.
 
 After the dark trim the zero level (no photodiode current) sits at the
 comparator's trip point, within a DAC step of 0 V differential, and a one

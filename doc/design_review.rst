@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was designed, by reviewers who read
 only the specification, the plan and the locked limits and worked concrete
 cases through it. A second reading of the plan added row 12, the review of the
 first cut and of the amended plan added rows 13 to 21, and one of its minor
-points, on the model's fault, added row 22. The table
+points, on the model's fault, added row 22. The review of the built
+specification and of the background mode added rows 23 to 27, and the design
+of the tracking loop added row 28. The table
 keeps each finding, its severity, what was done about it, and the run or
 test that covers it. Figures quoted here come from the run named in the last
 column.
@@ -212,3 +214,67 @@ column.
        offset after calibration is recorded in doc/faults.rst.
      - faults check of ``signoff run signoff/artia.toml``, row
        comparator_offset
+   * - 23
+     - The trim buys nothing. The amplifier's output offset has a sigma of
+       2.0 mV and the comparator's trip one of 1.5 to 1.8 mV, and the search
+       drives the output to that trip, so 40 calibration runs gave 3.74 mV
+       worst before and 3.85 mV after.
+     - serious
+     - The comparator has a chopper, and with track high a refinement walks
+       the code with chop high until the inverted decision flips, then holds
+       the midpoint of the two thresholds.
+     - ``comparator_chop`` (residual, 30 samples, four corners),
+       ``calibration`` row calibration_fine (10 samples, four corners), the
+       model's ``refine_worst_mv``
+   * - 24
+     - A comparator that decides on the outputs in traffic finds the median of
+       its samples, not the eye's centre, and settles up to 18 mV off with the
+       clock on the data grid.
+     - serious
+     - In track mode the comparator reads the outputs through a res_high_po
+       and MIM filter of 0.9 us at tt (1.16 us at ss_hot), whose mean is the
+       centre within the swing over 254, and the loop waits 48 cycles between
+       code steps.
+     - ``track`` rows track_centre, track_eye, track_errors at four corners;
+       the model's ``track_centre_worst_mv`` and ``track_acquire_us``
+   * - 25
+     - The DAC drives one input, so the 25 uA mean of a 0 to 50 uA stream
+       takes about 45 of its 63 codes, and a dark current and the offset can
+       reach the end of the range.
+     - serious
+     - The code clamps at plus and minus 63 and never wraps. The model prints
+       the range used per sample with 2 uA of dark current and counts the
+       samples that reach the clamp.
+     - logic bench clamp cases, the model's ``range_codes_worst`` and
+       ``clamp_samples``
+   * - 26
+     - With the clock and the data on one grid, every kick, chop toggle and
+       code step falls on a bit boundary, which the mid-bit eye cannot see.
+     - serious
+     - The tracking bench's clock period is 50.125 ns, so these events walk
+       through every phase of the bit, and its eye is taken over every bit at
+       the chosen phase, sliced at 0 V.
+     - ``track`` at four corners, and at tt with a 34 uA one level so that
+       the code crosses 31/32 (rows track_carry_eye, track_carry_errors)
+   * - 27
+     - The refinement's bound is one LSB, not half, and a crossing taken on
+       one decision adds the output noise.
+     - serious
+     - Each step of the walk is decided by a majority of three decisions, and
+       the row is 2 mV by cycle 64.
+     - ``calibration`` row calibration_fine, the model's ``refine_worst_mv``
+   * - 28
+     - A loop that holds the filtered mean on one comparator parks the input
+       at that comparator's own trip whatever code offset it applies, and
+       with chop alternating the two states disagree anywhere within plus or
+       minus the comparator's offset, so the loop cannot see the mean move
+       inside that zone.
+     - serious
+     - The loop steps only when both chop states agree, and when it parks on
+       a zone edge it moves in by the offset that the refinement measured, in
+       whole LSB. Drift inside the zone is not corrected until the mean
+       leaves it, so the centre can sit up to the comparator's offset from
+       0 V. A trim of the comparator's offset is not built.
+     - the model's ``track_dark_ramp_centre_mv`` and
+       ``track_drift_centre_mv``; doc/failures.rst, "Drift inside the dead
+       zone"

@@ -146,3 +146,109 @@ copies did not finish in 12 minutes. The amplifier samples are now ten runs of
 one copy each, with seeds 1 to 10, two at a time. The comparator copies stay
 in one deck, where reading in is cheap. The whole model then took 44 s at tt
 (``signoff sim signoff/artia.toml model --corner tt`` on an idle machine).
+
+Chopper switches that carry the kick
+------------------------------------
+
+The first chopper and selector were regular-threshold transmission gates of
+W 4 placed straight at the pair's gates. ``comparator_chop`` gave a residual
+near 1 mV, because the pair's kick current crosses the switches while it
+decides, and their on-resistance mismatch is an offset that chopping does not
+remove. Widening them to W 16 cut the residual to about 0.1 mV but added about
+130 fF to each output, and W 1 switches gave 3 to 8 mV, because their time
+constant with the gate sat inside the pair's decision window. A 10 kOhm
+res_high_po now sits between the chopper and each gate, on the pair's side so
+that its own mismatch is chopped out, and holds the kick charge on the gate.
+The switches are low-threshold n halves for overdrive at the 0.6 V common
+mode. The residual is at most 0.375 mV over 30 samples at the four corners,
+and the decision at ss_cold slowed from 2.6 to 3.65 ns.
+
+Comparator bench on ramps
+-------------------------
+
+A first ``comparator_chop`` swept slow ramps with a decision every cycle, so
+that the filter's lag would cancel between the up and down trips. At about
+50 ms of CPU a cycle, settling several filter time constants after each
+reversal ran far over the 20 s a run that 30 samples at four corners allow.
+The bench now bisects on held levels, one short run a level from an
+operating point, with the filter already settled, and takes about 12 s a run.
+
+Front end that doubles the comparator's own offset
+--------------------------------------------------
+
+With the gate resistors, the chop-0 trip of 30 samples at tt spreads with a
+sigma near 3.6 mV (the model's ten copies) and reaches -8 mV, where the cell
+without a front end gave 1.5 to 1.8 mV. The gates float behind 10 kOhm while
+the pair decides, so the pair's mismatched gate charge moves them apart. The
+chopper removes this from the residual, but the search leaves the output at
+the comparator's trip, the refinement's walk of 16 LSB covers an offset of
+8 LSB only, and the tracking loop's dead zone grows with it. The model puts
+the specification's 10 mV at cycle 16 at 10.8 mV in the worst of 1000
+samples, and the refinement at 4.09 mV worst at tt, from the 68 samples whose
+walk ends without a flip.
+
+Tracking that overshoots into the clamp
+---------------------------------------
+
+The first tracking loop doubled its stride up to 16 LSB while acquiring. In
+the model a 0 to 50 uA stream took codes such as -33, -49 and -63, and 258 of
+1000 samples at tt (348 at ss_hot) reached the clamp, all during acquisition.
+The stride now starts at 8 without doubling and halves at each reversal and
+undo, which left 1 sample at the clamp at tt and at ss_hot (a sample whose
+traffic code is -57 passes -56 and steps into the clamp before reversing).
+Acquisition fell from 230 to 65 us at tt.
+
+Tracking that sticks after an undo
+----------------------------------
+
+In the first loop a zone result right after an undo held the code, so the
+owed moves were never paid and the centre stayed up to the comparator's
+offset away from 0 V (4.15 mV without noise in the model). Such a result now
+parks and owes the offset's LSB from the code that was restored.
+
+Tracking that jumps across its zone
+-----------------------------------
+
+With noise and the filtered PRBS7 ripple (1.7 mV peak to peak at tt), one
+test near a zone edge could read outside, and the loop then moved one LSB and
+owed the offset again, which carried the code across the zone to its other
+edge. A lone outside result while the code holds is now only acted on when
+the next test agrees. Samples whose zone is narrower than the ripple still
+move, and the model's wander is 4 LSB at tt.
+
+Drift inside the dead zone
+--------------------------
+
+The two chop states agree only outside plus or minus the comparator's
+offset, so a loop that acts on both votes cannot see the mean move inside
+that zone, and the owed moves centre it only when the code parks. A dark
+current rising to 2 uA moves the output by 3.6 mV at tt, and for samples
+whose half zone is wider than that the code never moves: the model's centre
+after the ramp is 7.5 mV worst at tt. Closing this needs a test that reads
+the zone's centre rather than its edges, for instance a trim of the
+comparator's own offset from the refinement's measurement, which is not
+built.
+
+Calibration bench over its CPU budget
+-------------------------------------
+
+Run to cycle 64, ``calibration`` took about 143 s of CPU a mismatch sample at
+tt against a budget of 100 s. A print step of 2 ns in place of 0.5 ns changed
+no figure and saved little (108 to 104 s a run without mismatch), because
+the clock edges and decisions set the time steps. A run of the deck alone
+took 61 s, and the rest is signoff's preparation of the run.
+
+Wrap check that flagged the search
+----------------------------------
+
+The logic bench's check that the code never wraps first failed in every
+tracking case, because it also watched the search's jump to code 32. The
+check now starts at the end of the refinement.
+
+Planted chop fault caught only by chance
+----------------------------------------
+
+The first logic bench caught the chop-lag fault in only a few noisy cases,
+because a vote of three hides a wrong last decision unless the first two
+disagree. An alternating comparator case, in which every vote is decided by
+its last decision, now shows the fault every time.

@@ -25,7 +25,7 @@ testbench that still completes with the slip in place.
      - ``zt``
      - tia_ac on the extracted core
    * - ``comparator_pair_unequal.patch``
-     - the comparator's Xinput_n drawn with seven fingers instead of eight
+     - the comparator's Xinput_n drawn with fifteen fingers instead of sixteen
      - ``comparator_offset``
      - comparator_offset
    * - ``logic_keep_inverted.patch``
@@ -33,9 +33,19 @@ testbench that still completes with the slip in place.
        and keeps it when it does not
      - ``logic_bench``
      - logic (Verilator bench)
+   * - ``logic_chop_lag.patch``
+     - the chopped decision is inverted with the chop being registered at the
+       reading edge instead of the chop under which it was taken
+     - ``logic_bench``
+     - logic (Verilator bench)
 
 Comparator pair drawn unequal
 -----------------------------
+
+The figures of this section are for the cell before its front end, whose
+input pair had eight fingers a side and the patch seven. On the present cell
+(sixteen fingers a side, fifteen with the patch) the patched comparator_offset
+reads 3.5 mV at tt in a ``signoff sim`` run on a patched copy outside CI.
 
 With seven fingers on one side, the comparator's systematic offset reads
 3.5 mV at every corner on the comparator_offset testbench (2 mV steps out
@@ -81,3 +91,13 @@ Search keep rule inverted
 The Verilator bench counts 8478 failed checks of code, done and cmp_en with
 the keep rule inverted, and none on the clean logic, in the faults and spec
 checks of ``signoff run signoff/artia.toml --release`` at commit 14f8516.
+
+Chopped decision with the wrong cycle's chop
+--------------------------------------------
+
+With the decision inverted by the chop that is being registered at the
+reading edge, the last decision of each tracking vote, where chop changes,
+reads the wrong way. The Verilator bench counts 13 failed checks with the
+patch, in a run on a patched copy outside CI, and none on the clean logic.
+Its alternating comparator case, in which every vote is settled by its last
+decision, makes the slip show on every run rather than only in noisy cases.

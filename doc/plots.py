@@ -25,13 +25,19 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLORS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
 MODEL_RUNS = ROOT / "build" / "signoff" / "artia.sim.model" / "spec" / "model"
 CALIBRATION_RUNS = ROOT / "build" / "signoff" / "artia.sim.calibration" / "spec" / "calibration"
+TRACK_RUNS = ROOT / "build" / "signoff" / "artia.sim.track" / "spec" / "track"
 DOC = ROOT / "doc"
 
 MODEL_KEYS = ("frequency", "core", "model", "input_density", "supply_frequency", "supply", "ripple_gain",
               "output_sigma")
 MODEL_FIGURES = ("bw_core_mhz", "bw_model_mhz", "ripple_gain_db", "eye_mv")
-WAVE_COLUMNS = ["time", "vdiff", "signed_code", "v(done)"]
-CALIBRATION_FIGURES = ("done_cycle", "offset_after_mv")
+WAVE_COLUMNS = ["time", "vdiff", "signed_code", "v(done)", "v(chop)", "v(avg)"]
+TRACK_CODE_COLUMNS = ["time", "signed_code", "v(cmp_en)", "v(chop)"]
+TRACK_WAVE_COLUMNS = ["time", "vdiff"]
+CALIBRATION_FIGURES = ("done_cycle", "offset_after_mv", "offset_fine_mv", "search_code", "final_code")
+TRACK_FIGURES = ("centre_mv", "eye_mv", "errors", "code_low", "code_high")
+CALIBRATION_SAMPLES = 5
+PATTERN_PERIOD = 127 * 2.5e-9
 EXTRACTED_MARK = "* tia_core, extracted by Magic"
 
 SIZE = (6.4, 4.0)
@@ -88,6 +94,38 @@ def simulate(bench_name, corner, expected, *options):
     return figures
 
 
+def read_log_figures(path, expected):
+    """Figures that a run printed as 'name = number' in its log."""
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match and match.group(1) in expected:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise PlotError(f"{path.relative_to(ROOT)}: cannot read {line.strip()!r}")
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise PlotError(f"{path.relative_to(ROOT)} holds no {', '.join(missing)}")
+    return figures
+
+
+def read_columns(path, columns):
+    """A wrdata table whose header must name exactly the given columns."""
+    if not path.is_file():
+        raise PlotError(f"{path.relative_to(ROOT)} is missing after the run")
+    with open(path) as handle:
+        names = handle.readline().split()
+    if names != columns:
+        raise PlotError(f"{path.relative_to(ROOT)} has columns {names}, expected {columns}")
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    if table.shape[1] != len(columns) or len(table) < 2:
+        raise PlotError(f"{path.relative_to(ROOT)} holds no usable waveform")
+    if not np.all(np.isfinite(table)):
+        raise PlotError(f"{path.relative_to(ROOT)} holds values that are not finite")
+    return dict(zip(columns, table.T))
+
+
 def check_extracted(folder):
     cells = folder / "cells.spice"
     if not cells.is_file():
@@ -119,27 +157,32 @@ def run_model(corner):
 
 
 def run_calibration():
+    # Run a few mismatch samples and show the first in which the search keeps bits and the
+    # refinement moves the code, because a run without mismatch shows neither.
     shutil.rmtree(CALIBRATION_RUNS, ignore_errors=True)
-    figures = simulate("calibration", "tt", CALIBRATION_FIGURES, "--samples", "0")
-    found = sorted(CALIBRATION_RUNS.glob("*/calibration_wave.txt"))
-    if not found:
-        raise PlotError(f"calibration_wave.txt is missing under {CALIBRATION_RUNS.relative_to(ROOT)} after the run")
-    if len(found) > 1:
-        raise PlotError(f"{len(found)} calibration runs under {CALIBRATION_RUNS.relative_to(ROOT)}, expected one")
-    path = found[0]
-    check_extracted(path.parent)
+    command = ["signoff", "sim", CONFIG, "calibration", "--corner", "tt", "--samples", str(CALIBRATION_SAMPLES)]
+    print(f"plots: {' '.join(command)}", flush=True)
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print("\n".join(f"  {line}" for line in run.stdout.splitlines()), flush=True)
+    if run.returncode != 0:
+        raise PlotError(f"{' '.join(command)} exited with status {run.returncode}")
+    for sample in range(1, CALIBRATION_SAMPLES + 1):
+        folder = CALIBRATION_RUNS / f"tt_sample_{sample}"
+        figures = read_log_figures(folder / "run.log", CALIBRATION_FIGURES)
+        if figures["search_code"] != 0 and figures["final_code"] != figures["search_code"]:
+            check_extracted(folder)
+            return read_columns(folder / "calibration_wave.txt", WAVE_COLUMNS), figures, sample
+    raise PlotError(f"none of {CALIBRATION_SAMPLES} samples keeps a bit and moves the code in the refinement")
 
-    # check the column names before reading the numbers
-    with open(path) as handle:
-        names = handle.readline().split()
-    if names != WAVE_COLUMNS:
-        raise PlotError(f"{path.relative_to(ROOT)} has columns {names}, expected {WAVE_COLUMNS}")
-    table = np.loadtxt(path, skiprows=1, ndmin=2)
-    if table.shape[1] != len(WAVE_COLUMNS) or len(table) < 2:
-        raise PlotError(f"{path.relative_to(ROOT)} holds no usable waveform")
-    if not np.all(np.isfinite(table)):
-        raise PlotError(f"{path.relative_to(ROOT)} holds values that are not finite")
-    return dict(zip(WAVE_COLUMNS, table.T)), figures
+
+def run_track():
+    shutil.rmtree(TRACK_RUNS, ignore_errors=True)
+    figures = simulate("track", "tt", TRACK_FIGURES)
+    folder = TRACK_RUNS / "tt"
+    check_extracted(folder)
+    code = read_columns(folder / "track_code.txt", TRACK_CODE_COLUMNS)
+    wave = read_columns(folder / "track_wave.txt", TRACK_WAVE_COLUMNS)
+    return code, wave, figures
 
 
 # Figure helpers
@@ -249,13 +292,17 @@ def plot_supply(runs, footer, report):
     save(figure, "supply_rejection.png", footer)
 
 
-def plot_calibration(wave, figures, footer, report):
+def rise_time(time_s, signal, name):
+    threshold = signal.max() / 2
+    if signal.max() <= 0 or not np.any(signal > threshold):
+        raise PlotError(f"{name} never rises")
+    return time_s[np.argmax(signal > threshold)]
+
+
+def plot_calibration(wave, figures, sample, footer, report):
     time_s = wave["time"]
-    done = wave["v(done)"]
-    threshold = done.max() / 2
-    if done.max() <= 0 or not np.any(done > threshold):
-        raise PlotError("v(done) never rises in calibration_wave.txt")
-    done_ns = time_s[np.argmax(done > threshold)] * 1e9
+    done_ns = rise_time(time_s, wave["v(done)"], "v(done) in calibration_wave.txt") * 1e9
+    refined_ns = rise_time(time_s, wave["v(avg)"], "v(avg) in calibration_wave.txt") * 1e9
 
     shown = time_s >= CALIBRATION_START
     if shown.sum() < 2:
@@ -264,25 +311,54 @@ def plot_calibration(wave, figures, footer, report):
     figure, (upper, lower) = new_figure(rows=2)
     upper.plot(time_ns, wave["vdiff"][shown] * 1e3, color="tab:blue", label="whole circuit, extracted core")
     upper.set_ylabel("Output (mV)")
-    upper.set_title("Offset calibration after reset at tt, no mismatch")
-    lower.step(time_ns, wave["signed_code"][shown], where="post", color="tab:orange",
-               label="whole circuit, extracted core")
+    upper.set_title(f"Search and refinement after reset at tt, mismatch sample {sample}, track high")
+    lower.step(time_ns, wave["signed_code"][shown], where="post", color="tab:orange", label="signed code")
     lower.set_ylabel("Signed code")
     lower.set_xlabel("Time (ns)")
     for axis in (upper, lower):
-        axis.axvline(done_ns, color="0.3", linestyle="--", linewidth=1, label="done asserted")
+        axis.axvline(done_ns, color="0.3", linestyle="--", linewidth=1, label="search done")
+        axis.axvline(refined_ns, color="tab:green", linestyle=":", linewidth=1, label="refinement done")
         axis.grid(True, alpha=0.3)
-    upper.legend(fontsize=7, loc="lower right")
+    upper.legend(fontsize=7, loc="upper right")
     lower.legend(fontsize=7, loc="upper right")
     lower.set_xlim(time_ns[0], time_ns[-1])
     save(figure, "calibration.png", footer)
 
-    final_code = wave["signed_code"][-1]
-    tail = time_s >= time_s[-1] - 40e-9
-    residual_mv = np.mean(wave["vdiff"][tail]) * 1e3
-    report.append(f"calibration.png: done rises at {done_ns:.1f} ns (run printed cycle "
-                  f"{figures['done_cycle']:.2f}), final code {int(round(final_code))}, output over the last 40 ns "
-                  f"{residual_mv:.3g} mV (run printed offset_after_mv {figures['offset_after_mv']:.4g})")
+    report.append(f"calibration.png: sample {sample}, search code {int(figures['search_code'])} done at "
+                  f"{done_ns:.1f} ns (cycle {figures['done_cycle']:.2f}), offset in cycle 16 "
+                  f"{figures['offset_after_mv']:.3g} mV, refinement done at {refined_ns:.1f} ns, final code "
+                  f"{int(figures['final_code'])}, offset in cycle 64 {figures['offset_fine_mv']:.3g} mV")
+
+
+def plot_track(code, wave, figures, footer, report):
+    # take the output's mean over each pattern period, which is the eye's centre
+    time_s, vdiff = wave["time"], wave["vdiff"]
+    start = 0.9e-6
+    periods = int((time_s[-1] - start) // PATTERN_PERIOD)
+    if periods < 2:
+        raise PlotError("track_wave.txt holds fewer than two pattern periods")
+    edges = start + np.arange(periods + 1) * PATTERN_PERIOD
+    centres = [np.mean(vdiff[(time_s >= low) & (time_s < high)]) for low, high in zip(edges[:-1], edges[1:])]
+
+    figure, (upper, lower) = new_figure(rows=2)
+    upper.plot(time_s * 1e6, vdiff * 1e3, color="tab:blue", linewidth=0.3, alpha=0.5, label="output")
+    upper.step(edges[:-1] * 1e6, np.array(centres) * 1e3, where="post", color="black",
+               label="mean over each pattern period")
+    upper.set_ylabel("Output (mV)")
+    upper.set_title("Tracking in 0 to 50 uA PRBS7 at tt, clock 50.125 ns")
+    lower.step(code["time"] * 1e6, code["signed_code"], where="post", color="tab:orange", label="signed code")
+    lower.plot(code["time"] * 1e6, code["signed_code"].min() - 1 + code["v(cmp_en)"] / code["v(cmp_en)"].max(),
+               color="0.4", linewidth=0.8, label="cmp_en")
+    lower.set_ylabel("Signed code")
+    lower.set_xlabel("Time (us)")
+    for axis in (upper, lower):
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7, loc="upper right")
+    lower.set_xlim(0.6, time_s[-1] * 1e6)
+    upper.set_xlim(0.6, time_s[-1] * 1e6)
+    save(figure, "tracking.png", footer)
+    report.append(f"tracking.png: code {int(figures['code_low'])} to {int(figures['code_high'])}, centre "
+                  f"{figures['centre_mv']:.3g} mV, eye {figures['eye_mv']:.4g} mV, {int(figures['errors'])} errors")
 
 
 def plot_eye(data, footer, report):
@@ -357,7 +433,8 @@ def main():
     for corner in CORNERS:
         data, figures = run_model(corner)
         runs[corner] = {**data, "figures": figures}
-    wave, calibration_figures = run_calibration()
+    wave, calibration_figures, sample = run_calibration()
+    track_code, track_wave, track_figures = run_track()
 
     # draw the plots
     report = []
@@ -367,9 +444,11 @@ def main():
     plot_noise(runs, corners_footer, report)
     plot_supply(runs, f"doc/plots.py, signoff sim model at four corners, worst of "
                 f"{len(bench.AMPLIFIER_SEEDS)} mismatch samples, extracted core, {commit}", report)
-    plot_calibration(wave, calibration_figures,
-                     f"doc/plots.py, signoff sim calibration at tt, no mismatch, whole circuit with extracted core, "
-                     f"{commit}", report)
+    plot_calibration(wave, calibration_figures, sample,
+                     f"doc/plots.py, signoff sim calibration at tt, mismatch sample {sample}, whole circuit with "
+                     f"extracted core, {commit}", report)
+    plot_track(track_code, track_wave, track_figures,
+               f"doc/plots.py, signoff sim track at tt, whole circuit with extracted core, {commit}", report)
     plot_eye(runs["tt"], f"doc/plots.py, signoff sim model at tt, model transfer of the extracted core, {commit}",
              report)
 

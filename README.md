@@ -5,7 +5,9 @@ lanes of chip-to-chip links, on SKY130 at 1.8 V. It turns a photodiode current
 of 0 to 50 uA into a differential voltage with 65 dBOhm of gain over more than
 300 MHz. After reset, with the photodiode dark, a successive-approximation
 search sets a 7-bit current DAC at the inputs from the decisions of an on-chip
-comparator and trims the output offset.
+comparator and trims the output offset. With the mode input track high, a
+chopped refinement then removes the comparator's own offset, and a background
+loop holds the mean of the traffic, read through a 1 us filter, at 0 V.
 
 ## Block diagram
 
@@ -23,9 +25,11 @@ comparator and trims the output offset.
                      ^ sign, code[5:0]                                          |
                      |                                                          v
              +--------------------+     cmp     +------------------------------+
-             | offset_calibration |<------------| comparator (PMOS StrongARM,  |
-             |   (SystemVerilog)  |------------>| SR latch), clk 20 MHz        |
-             +--------------------+   cmp_en    +------------------------------+
+             | offset_calibration |<------------| comparator: RC filter 0.9 us,|
+             |   (SystemVerilog)  |------------>| selector (avg), chopper      |
+             | track load preset  | cmp_en chop | (chop), PMOS StrongARM, SR   |
+             +--------------------+     avg     | latch, clk 20 MHz            |
+                                                +------------------------------+
 ```
 
 | Block | File | Ports |
@@ -33,9 +37,9 @@ comparator and trims the output offset.
 | tia_core | cells/tia_core.spice | vdd vss inp inn outp outn fbp fbn vcg vbn vbc |
 | bias | cells/bias.spice | vdd vss iref vbn vbc vcg vbp vbpc |
 | offset_dac | cells/offset_dac.spice | vdd vss vbp vbpc sign d5 d4 d3 d2 d1 d0 injp injn |
-| comparator | cells/comparator.spice | vdd vss clk en inp inn q |
-| top level | cells/artia.spice | vdd vss iref inp inn outp outn clk cmp_en q sign d5 d4 d3 d2 d1 d0 |
-| offset_calibration | rtl/offset_calibration.sv | clk rst_n cmp sign code[5:0] done cmp_en |
+| comparator | cells/comparator.spice | vdd vss clk en chop avg inp inn q |
+| top level | cells/artia.spice | vdd vss iref inp inn outp outn clk cmp_en q sign d5 d4 d3 d2 d1 d0 chop avg |
+| offset_calibration | rtl/offset_calibration.sv | clk rst_n cmp track load preset[6:0] / sign code[5:0] done cmp_en chop avg |
 
 ## Results
 
@@ -142,11 +146,24 @@ run the calibration logic's testbench and its OpenROAD flow on their own.
 Release reset at least 0.5 us after the supply is up, so that the DAC bias
 vbp has settled. The search then runs on the 20 MHz clock: two cycles of reset
 synchronisation, one decision for the sign, and one for each of the six bits.
-`done` rises and `cmp_en` falls 10 cycles after reset release, and the code is
-held until the next reset. A current into inp lowers outp, so after a dark
-trim the zero level sits at 0 V and a one at about -89 mV. The next stage
-must slice at the middle of the eye, and the link testbench slices at the
-mean of its PRBS7 waveform.
+`done` rises 10 cycles after reset release.
+
+With `track` low, `cmp_en` falls with `done` and the code is held until the
+next reset. A current into inp lowers outp, so after a dark trim the zero
+level sits at 0 V and a one at about -89 mV. The next stage must slice at the
+middle of the eye, and the link testbench slices at the mean of its PRBS7
+waveform.
+
+With `track` high, the refinement follows in the dark: with `chop` high the
+code walks one LSB a vote until the inverted decision flips, and by cycle 62
+it holds the midpoint of the two chop thresholds. `avg` then rises, and every
+54 cycles a tracking test waits 48 cycles for the filter, takes three
+decisions with `chop` low and three with it high, and steps the code when
+both agree. The loop holds the eye's centre near 0 V, so the next stage can
+slice at 0 V. It needs DC-balanced traffic, and reset is for the dark only.
+With `load` high the logic takes `preset` as the code in place of the search
+and the refinement. The datasheet gives the sequence, the range and the
+limits of the loop.
 
 ## Repository
 
