@@ -143,6 +143,11 @@ these runs:
      - ``signoff run signoff/artia.toml --release`` at commit 14f8516, four corners,
        the core extracted and the other blocks on their schematics, 30
        mismatch samples a corner for supply rejection and 10 for calibration
+   * - B
+     - ``signoff run signoff/artia.toml`` inside ``.ci/run`` on a clean clone
+       of commit 3fcdeaa, with the comparator's front end and the background
+       mode, four corners, 30 mismatch samples a corner for the chopped
+       comparator and 10 for calibration (track high)
    * - S
      - ``signoff run signoff/artia_schematic.toml --release`` at commit
        14f8516, the core on its schematic with the extracted wire loads
@@ -320,12 +325,20 @@ simulations of the extracted core at each corner.
      - LSB
      - schematic, C
    * - Comparator decision time
-     - 0.5 mV input, clock fall to q
-     - 0.80
-     - 1.03
-     - 2.61
+     - 0.5 mV input, clock fall to q, with the front end
+     - 1.23
+     - 1.55
+     - 3.64
      - ns
-     - schematic, C
+     - schematic, B
+   * - Comparator residual offset
+     - mean of the chop 0 and chop 1 trips, worse of the direct and filtered
+       paths, magnitude, 30 samples
+     -
+     - 0.28
+     - 0.50
+     - mV
+     - schematic, B
    * - Comparator systematic offset
      - no mismatch, magnitude
      -
@@ -375,11 +388,102 @@ simulations of the extracted core at each corner.
      - 0
      -
      - model, C
+   * - Output offset in cycle 16, track high
+     - 10 samples a corner, magnitude, during the refinement
+     -
+     - 2.57
+     - 2.57
+     - mV
+     - extracted core, B
+   * - Output offset in cycle 64, track high
+     - 10 samples a corner, after the refinement, magnitude
+     -
+     - 0.71
+     - 0.94
+     - mV
+     - extracted core, B
+   * - Eye centre while tracking
+     - 0 to 50 uA PRBS7, code 48 loaded, clock 50.125 ns, magnitude
+     -
+     - 0.14
+     - 1.67
+     - mV
+     - extracted core, B
+   * - Eye while tracking
+     - every bit at the chosen phase, sliced at 0 V
+     - 74.1
+     - 88.7
+     - 105.7
+     - mV
+     - extracted core, B
+   * - Eye while tracking across the 31/32 carry
+     - 34 uA one level, code 32 loaded, tt only
+     -
+     - 60.1
+     -
+     - mV
+     - extracted core, B
+   * - Bit errors while tracking
+     - sliced at 0 V, both runs above
+     -
+     - 0
+     - 0
+     -
+     - extracted core, B
+   * - Power while tracking
+     - reference included
+     - 7.50
+     - 8.03
+     - 8.45
+     - mW
+     - extracted core, B
+   * - Offset after search and refinement, model
+     - 1000 samples, worst
+     - 1.58
+     -
+     - 2.14
+     - mV
+     - model, B
+   * - Eye centre after tracking settles, model
+     - 1000 samples, worst
+     - 2.64
+     -
+     - 3.40
+     - mV
+     - model, B
+   * - Acquisition from the dark code, model
+     - 0 to 50 uA PRBS7, worst of 1000 samples
+     - 56.8
+     -
+     - 62.3
+     - us
+     - model, B
+   * - Samples reaching the clamp, model
+     - 1000 samples, acquisition included
+     - 1
+     -
+     - 3
+     -
+     - model, B
+   * - Steady wander of the code, model
+     - 1000 samples, worst excursion from the settled code
+     - 4
+     -
+     - 5
+     - LSB
+     - model, B
+   * - Eye centre after a 2 uA dark ramp, model
+     - 0 to 2 uA over 100 us, worst of 1000 samples
+     - 3.64
+     -
+     - 5.12
+     - mV
+     - model, B
 
-The calibration logic, routed on sky130hd by the stock OpenROAD flow at
-20 MHz, has 2.93 ns of setup slack and 0.109 ns of hold slack over the slow
-and fast libraries with a 5 % derate, and no routing violation (run C,
-testbench flow). The drawn core measures 131.0 x 65.7 um (8607 um2) in
+The calibration logic with its background mode, routed on sky130hd by the
+stock OpenROAD flow at 20 MHz, has 2.61 ns of setup slack and 0.153 ns of
+hold slack over the slow and fast libraries with a 5 % derate, and no routing
+violation (run B, testbench flow). The drawn core measures 131.0 x 65.7 um (8607 um2) in
 ``signoff run signoff/tia_core.toml --release`` at commit 14f8516.
 
 Calibration
@@ -465,15 +569,15 @@ acquired again.
 Tracking holds the mean of the traffic at 0 V, so it needs DC-balanced
 traffic (scrambled or coded). A stream that is not balanced moves the centre
 by the swing times its imbalance, about 0.9 mV per percent of ones density at
-tt and 1.07 mV at ss_hot in the model (run M).
+tt and 1.07 mV at ss_hot in the model (run B).
 
 The DAC drives inn only, so a mean photocurrent I takes 2 I of DAC current:
 for a 0 to 50 uA stream about 49 codes at tt, where one code moves the output
 as 1.03 uA of photocurrent does. Each sample needs its search code, plus
 2 (I + I_dark) over that current, within the 63 codes. With a dark current of
-2 uA the model's worst sample over 1000 needs 65.8 codes at tt and 64.2 at
-ss_hot (run M), beyond the 60 codes of the budget, and 1 of 1000 samples
-reaches the clamp during acquisition.
+2 uA the model's worst sample over 1000 needs 62.8 codes at tt, 64.3 at
+ss_cold, 60.2 at ss_hot and 65.4 at ff_cold (run B), beyond the 60 codes of
+the budget, and 1 to 3 of 1000 samples reach the clamp during acquisition.
 
 Slicing the output
 ------------------

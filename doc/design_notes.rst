@@ -137,7 +137,14 @@ It simulates the blocks, reads the results and prints its figures.
        own ngspice run
      - the output offset at code 0 and the supply-to-output transfer
    * - Ten mismatch copies of the comparator in one run, seed 1
-     - the trip point of each copy, from an input staircase of 0.8 mV steps
+     - the trip point of each copy with chop low and with chop high (its
+       decision inverted), from a staircase of 0.8 mV steps and then one of
+       0.1 mV steps
+   * - A 10 mV step through the comparator's filter, avg high
+     - the filter's time constant, read on filt_p and filt_n
+   * - The ten amplifier samples again at -20 C and at 105 C, at the corner's
+       process and supply
+     - each sample's drift of the output offset over temperature
 
 The closed loop is A(s) = a(s)/(1 + a(s) b(s)), formed with the control
 package. Its -3 dB bandwidth lies 4.4 to 6.4 % under the core's own at the
@@ -163,3 +170,16 @@ at 16 phases at that point, and 14.07 sigma of the output noise (a bit error
 ratio of 1e-12) is taken off the smallest opening. The output noise is the
 input density times the magnitude of A(s), integrated from 0.1 MHz to 10 GHz. ngspice has no
 periodic noise analysis, so the comparator's noise is left out of the search.
+
+The refinement and the tracking loop are emulated decision by decision in
+``model/track.py``, register by register as ``rtl/offset_calibration.sv``
+acts, on the same 1000 samples. The comparator's offset and its residual
+after chopping are drawn from the two trips of the ten copies. In traffic the
+comparator sees the model's periodic PRBS7 output through the measured filter,
+sampled at the falling edges of a 50.125 ns clock, so that the decisions walk
+through the pattern as in the ``track`` testbench, with each sample at a
+random data phase. Every decision, on the filtered path too, carries the
+direct path's output noise (0.59 mV at tt), which overstates what the filter
+passes. Acquisition starts from the refinement's code, with the traffic
+arriving at the first tracking test. Kick and chop charge on the filter and
+the DAC's glitch are not modelled.

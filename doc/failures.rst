@@ -176,16 +176,22 @@ operating point, with the filter already settled, and takes about 12 s a run.
 Front end that doubles the comparator's own offset
 --------------------------------------------------
 
-With the gate resistors, the chop-0 trip of 30 samples at tt spreads with a
-sigma near 3.6 mV (the model's ten copies) and reaches -8 mV, where the cell
-without a front end gave 1.5 to 1.8 mV. The gates float behind 10 kOhm while
-the pair decides, so the pair's mismatched gate charge moves them apart. The
-chopper removes this from the residual, but the search leaves the output at
-the comparator's trip, the refinement's walk of 16 LSB covers an offset of
-8 LSB only, and the tracking loop's dead zone grows with it. The model puts
-the specification's 10 mV at cycle 16 at 10.8 mV in the worst of 1000
-samples, and the refinement at 4.09 mV worst at tt, from the 68 samples whose
-walk ends without a flip.
+With the first gate resistors (w 0.35, l 9.3, 10 kOhm), the chop-0 trip of 30
+samples at tt spread with a sigma of 2.65 mV and reached -8.0 mV, and the
+model's ten copies gave 3.6 mV. The chopper removes this from the residual,
+but the search leaves the output at the comparator's trip, the refinement's
+walk of 16 LSB covers an offset of 8 LSB only, and the tracking loop's dead
+zone grows with it: the model put the refinement at 4.09 mV worst at tt. The
+gates are still recovering from the tail's kick through the resistors when
+the pair decides, so the mismatch of the narrow strips (about 1 % in the body
+and 9 % in the heads) moved the trip by about 0.7 mV a percent. Removing the
+resistors was worse (3.5 mV), because the kick then crosses the switches. The
+strips are now 2 um wide (5 kOhm), and the input pair has twice its area,
+because the cell without a front end read 2.16 mV over 60 samples and not the
+1.5 to 1.8 mV of 30. The trip sigma is 1.77 to 1.93 mV over 30 samples at the
+four corners, and the residual at ss_hot rose to 0.500 mV. A MIM from each
+gate to vss cut the strips' effect twentyfold but was left out, because at
+each chop toggle it would dump its held charge into the filter.
 
 Tracking that overshoots into the clamp
 ---------------------------------------
@@ -214,7 +220,8 @@ test near a zone edge could read outside, and the loop then moved one LSB and
 owed the offset again, which carried the code across the zone to its other
 edge. A lone outside result while the code holds is now only acted on when
 the next test agrees. Samples whose zone is narrower than the ripple still
-move, and the model's wander is 4 LSB at tt.
+move, and the model's wander is 4 to 5 LSB over the corners in ``.ci/run`` at
+commit 3fcdeaa.
 
 Drift inside the dead zone
 --------------------------
@@ -224,7 +231,8 @@ offset, so a loop that acts on both votes cannot see the mean move inside
 that zone, and the owed moves centre it only when the code parks. A dark
 current rising to 2 uA moves the output by 3.6 mV at tt, and for samples
 whose half zone is wider than that the code never moves: the model's centre
-after the ramp is 7.5 mV worst at tt. Closing this needs a test that reads
+after the ramp is 3.6 to 5.1 mV worst over the corners in ``.ci/run`` at
+commit 3fcdeaa (7.5 mV at tt before the comparator's own offset was halved). Closing this needs a test that reads
 the zone's centre rather than its edges, for instance a trim of the
 comparator's own offset from the refinement's measurement, which is not
 built.

@@ -43,9 +43,10 @@ loop holds the mean of the traffic, read through a 1 us filter, at 0 V.
 
 ## Results
 
-The figures below come from `signoff run signoff/artia.toml --release` at
-commit 14f8516 (SIGNOFF PASS), with the rows of the other two configurations
-from their `--release` runs at the same commit. The corners are tt (1.80 V, 27 C),
+The figures below come from `.ci/run` on a clean clone of commit 3fcdeaa
+(run B), which runs `signoff run` on each configuration: SIGNOFF OPEN for
+`signoff/artia.toml`, whose only failed rows are the four model rows on
+`signoff/pending`, and SIGNOFF PASS for the other two. The corners are tt (1.80 V, 27 C),
 ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V, -20 C),
 with 30 mismatch samples a corner for supply rejection and 10 for the
 calibration. tia_core is drawn, so every testbench of `signoff/artia.toml`
@@ -57,48 +58,72 @@ alter its devices. The last rows are the project's own.
 | Row | Limit | Worst | Where | Netlist | Testbench |
 |---|---|---|---|---|---|
 | Transimpedance at 1 MHz | 63 to 67 dBOhm | 63.48 to 66.60 dBOhm | ff_cold, ss_hot | extracted core | tia_ac |
-| -3 dB bandwidth, 150 fF per input | at least 300 MHz | 401.8 MHz | ss_hot | extracted core | tia_ac |
+| -3 dB bandwidth, 150 fF per input | at least 300 MHz | 403.7 MHz | ss_hot | extracted core | tia_ac |
 | Loop phase margin | at least 55 deg | 64.4 deg | ss_hot | extracted core | tia_loop, core_loop |
 | Input-referred noise, 1 to 300 MHz | at most 200 nA | 142.7 nA | ss_hot | extracted core | tia_noise |
 | Supply to differential output | at most -20 dB | -30.9 dB | ss_cold, sample 15 | extracted core | tia_psrr |
-| Offset after calibration | at most 10 mV | 3.85 mV | ss_cold, sample 7 | extracted core | calibration |
+| Offset after calibration, cycle 16, track high | at most 10 mV | 2.57 mV | tt, sample 3 | extracted core | calibration |
 | Offset before calibration | reported | 3.74 mV | 40 samples | extracted core | calibration |
 | Power, reference included | at most 11 mW | 8.08 mW | tt | extracted core | link |
 | PRBS7 eye at 400 Mb/s | at least 45 mV | 90.0 mV | tt | extracted core | link |
 | Bit errors | 0 | 0 | every corner | extracted core | link |
 | Model bandwidth against the core | at most 10 % | 6.4 % | tt | model | model |
 | Model eye under 50 mV supply ripple | reported | 68.3 mV | ff_cold | model | model |
-| Model offset sigma before, after calibration | reported | 2.08 mV, 1.70 mV | ss_cold, tt | model | model |
-| Model largest offset after calibration | reported | 5.19 mV | tt, 1000 samples | model | model |
+| Model offset sigma before, after the search | reported | 2.08 mV, 2.26 mV | ss_cold, ff_cold | model | model |
+| Model largest offset after the search | reported | 7.43 mV | ss_hot, 1000 samples | model | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | logic | logic |
-| Logic setup and hold slack, 5 % derate | at least 0 ns | 2.93 ns, 0.109 ns | slow, fast | routed sky130hd | flow |
+| Logic setup and hold slack, 5 % derate | at least 0 ns | 2.61 ns, 0.153 ns | slow, fast | routed sky130hd | flow |
 | Routing violations of the logic | 0 | 0 | | routed sky130hd | flow |
-| Margin with Cf at 0.8 to 1.25 times | at least 57 deg | 60.7 deg | ss_cold | schematic, wire loads | tia_loop_cf |
-| Margin with Cf nearly removed | at most 30 deg at tt | 28.2 deg | tt | schematic, wire loads | tia_loop_cf |
+| Margin with Cf at 0.8 to 1.25 times | at least 57 deg | 60.6 deg | ss_cold | schematic, wire loads | tia_loop_cf |
+| Margin with Cf nearly removed | at most 30 deg at tt | 28.1 deg | tt | schematic, wire loads | tia_loop_cf |
 | Saturation margin, vds - vdsat | at least 50 mV | 59.5 mV | ss_hot | schematic, wire loads | tia_op |
-| Comparator decision, 0.5 mV | at most 5 ns | 2.6 ns | ss_cold | schematic | comparator |
+| Comparator decision, 0.5 mV, with the front end | at most 5 ns | 3.64 ns | ss_cold | schematic | comparator |
 | Comparator systematic offset | at most 1 mV | 0 mV | every corner | schematic | comparator_offset |
 | DAC step | 1.0 to 1.25 uA | 1.119 to 1.124 uA | all corners | schematic | offset_dac |
 | Search finished | by cycle 16 | cycle 10 | every sample | extracted core | calibration |
 
-The loop gain at 1 MHz (`t0` of tia_loop on the extracted core) is 14.6 at tt
-and 12.7 to 20.1 over the corners. The drawn core measures 131.0 x 65.7 um
+The background mode's rows, the project's own, come from the same run.
+`calibration` runs with track high, so its offset in cycle 16 is taken while
+the refinement walks.
+
+| Row | Limit | Worst | Where | Netlist | Testbench |
+|---|---|---|---|---|---|
+| Comparator residual, mean of the chop 0 and 1 trips | at most 0.5 mV | 0.500 mV | ss_hot, sample 16 of 30 | schematic | comparator_chop |
+| Offset in cycle 16, track high | at most 10 mV | 2.57 mV | tt, sample 3 of 10 | extracted core | calibration |
+| Offset in cycle 64 after the refinement | at most 2 mV | 0.94 mV | ss_cold, sample 6 of 10 | extracted core | calibration |
+| Eye centre while tracking, 0 to 50 uA PRBS7 | at most 2 mV | 1.67 mV | ss_cold | extracted core | track |
+| Eye while tracking, every bit, sliced at 0 V | at least 68 mV | 74.1 mV | ff_cold | extracted core | track |
+| Bit errors while tracking | 0 | 0 | every corner | extracted core | track |
+| Power while tracking | at most 11 mW | 8.45 mW | ff_cold | extracted core | track |
+| Eye and errors while tracking across the 31/32 carry, 34 uA | at least 46 mV, 0 | 60.1 mV, 0 | tt | extracted core | track |
+| Model offset after the refinement, 1000 samples | at most 2 mV | 2.14 mV, pending | ss_hot | model | model |
+| Model eye centre after tracking settles, 1000 samples | at most 2 mV | 3.40 mV, pending | ss_hot | model | model |
+| Model acquisition from the dark code | at most 50 us | 62.3 us, pending | tt, ff_cold | model | model |
+| Model samples reaching the clamp | 0 | 3, pending | ff_cold | model | model |
+
+The four model rows are unmet and stand on `signoff/pending`, with the
+attempts and causes recorded in `doc/failures.rst`, so `signoff run
+signoff/artia.toml` ends SIGNOFF OPEN. The model also misses the budgets for
+the centre after a 2 uA dark ramp (3.6 to 5.1 mV against 2 mV) and for the
+steady wander (4 to 5 LSB against 1), because the tracking loop cannot see the
+mean move inside plus or minus the comparator's offset. A trim of the
+comparator's own offset, which would close that zone, is not built.
+
+The loop gain at 1 MHz (`t0` of tia_loop on the extracted core) was 14.6 at tt
+and 12.7 to 20.1 over the corners in the `--release` run at commit 14f8516. The drawn core measures 131.0 x 65.7 um
 (8607 um2), passes DRC in KLayout and Magic and matches its schematic in
-netgen. The four planted faults of `doc/faults.rst` are caught: a DAC bit
-with one unit too few, both Rf strips drawn short in the layout, the
-comparator's input pair drawn unequal, and the search's keep rule inverted.
+netgen. The five planted faults of `doc/faults.rst` are caught in run B: a
+DAC bit with one unit too few, both Rf strips drawn short in the layout, the
+comparator's input pair drawn unequal, the search's keep rule inverted, and
+the chopped decision inverted with the wrong cycle's chop.
 signoff labels every row of a configuration of kind models "on the
 schematic". Its notes for `signoff/artia.toml` list only the bias, the DAC and
 the comparator as simulated from their SPICE netlists, and the runs of that
 configuration hold the core's extracted netlist.
 
-`signoff run --release` was run once on each configuration, all three at
-commit 14f8516. All three ended SIGNOFF PASS, with an empty `signoff/pending`
-and no row out of reach. `.ci/run` on a clean clone of commit 277711c, which after
-14f8516 changes documents and plots and takes the model's mismatch decks'
-supply and loads from the bench fixture, passed with an empty HOME in 531 s on
-8 cores, with 51 tests passed, SIGNOFF PASS on all three configurations and
-the figures of the table to the last digit.
+`signoff run --release` was last run at commit 14f8516, before the
+background mode, when all three configurations ended SIGNOFF PASS with an
+empty `signoff/pending`. CI_RESULT
 
 The datasheet is `doc/datasheet.rst`, the loop design and the model are
 described in `doc/design_notes.rst`, and the crossings in `doc/crossings.rst`.
@@ -106,6 +131,8 @@ described in `doc/design_notes.rst`, and the crossings in `doc/crossings.rst`.
 ![tia_core layout](doc/tia_core_layout.png)
 
 ![Transimpedance at the corners](doc/zt_corners.png)
+
+![Tracking in traffic](doc/tracking.png)
 
 ## Using it
 
