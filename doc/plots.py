@@ -1,5 +1,6 @@
 # artia datasheet plots
 
+import argparse
 import re
 import shutil
 import subprocess
@@ -425,32 +426,37 @@ def plot_eye(data, footer, report):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Simulate and draw the datasheet curves.")
+    parser.add_argument("--waveforms-only", action="store_true",
+                        help="draw only the calibration and tracking plots, without the model runs")
+    args = parser.parse_args()
     started = time.monotonic()
     commit = commit_label()
+    report = []
 
-    # run the simulations one after the other
-    runs = {}
-    for corner in CORNERS:
-        data, figures = run_model(corner)
-        runs[corner] = {**data, "figures": figures}
+    # run the whole-circuit simulations and draw their plots
     wave, calibration_figures, sample = run_calibration()
     track_code, track_wave, track_figures = run_track()
-
-    # draw the plots
-    report = []
-    corners_footer = f"doc/plots.py, signoff sim model at four corners, extracted core, {commit}"
-    plot_transimpedance(runs, f"doc/plots.py, signoff sim model at four corners, extracted core and model, {commit}",
-                        report)
-    plot_noise(runs, corners_footer, report)
-    plot_supply(runs, f"doc/plots.py, signoff sim model at four corners, worst of "
-                f"{len(bench.AMPLIFIER_SEEDS)} mismatch samples, extracted core, {commit}", report)
     plot_calibration(wave, calibration_figures, sample,
                      f"doc/plots.py, signoff sim calibration at tt, mismatch sample {sample}, whole circuit with "
                      f"extracted core, {commit}", report)
     plot_track(track_code, track_wave, track_figures,
                f"doc/plots.py, signoff sim track at tt, whole circuit with extracted core, {commit}", report)
-    plot_eye(runs["tt"], f"doc/plots.py, signoff sim model at tt, model transfer of the extracted core, {commit}",
-             report)
+
+    # run the model at each corner and draw its plots
+    if not args.waveforms_only:
+        runs = {}
+        for corner in CORNERS:
+            data, figures = run_model(corner)
+            runs[corner] = {**data, "figures": figures}
+        corners_footer = f"doc/plots.py, signoff sim model at four corners, extracted core, {commit}"
+        plot_transimpedance(runs, f"doc/plots.py, signoff sim model at four corners, extracted core and model, {commit}",
+                            report)
+        plot_noise(runs, corners_footer, report)
+        plot_supply(runs, f"doc/plots.py, signoff sim model at four corners, worst of "
+                    f"{len(bench.AMPLIFIER_SEEDS)} mismatch samples, extracted core, {commit}", report)
+        plot_eye(runs["tt"], f"doc/plots.py, signoff sim model at tt, model transfer of the extracted core, {commit}",
+                 report)
 
     # print what each plot shows
     print("plots: figures shown", flush=True)
