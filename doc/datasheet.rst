@@ -598,8 +598,11 @@ Curves
 ------
 
 The curves are drawn by ``doc/plots.py`` (``make plots``), which runs the
-model testbench at the four corners and the calibration testbench at tt
-through ``signoff sim`` and names its runs in the footer of each plot. The
+model testbench at the four corners and the calibration and track testbenches
+at tt through ``signoff sim`` and names its runs in the footer of each plot.
+``doc/plots.py --waveforms-only`` runs and draws the last two alone. The model
+curves below are those of the run of ``make plots`` at commit 14f8516, before
+the comparator's front end, and were not redrawn. The
 layout plot comes from ``make layout-plot``.
 
 In the runs of ``make plots`` at commit 14f8516, the transimpedance of the
@@ -620,10 +623,23 @@ worst of the model's ten mismatch samples at each corner, DAC at code 0.
 
 .. image:: supply_rejection.png
 
-The calibration waveform is the whole circuit at tt without mismatch, so the
-search tries each bit and keeps none. Its timing is that of every sample.
+The calibration waveform is the whole circuit at tt with track high, in the
+first of five mismatch samples of ``doc/plots.py`` in which the search keeps a
+bit and the refinement moves the code (sample 1, ``signoff sim
+signoff/artia.toml calibration --corner tt --samples 5`` at commit 04cf820).
+The search ends on code -1 in cycle 10, with 0.62 mV left at the output, the
+refinement walks to the chop-1 threshold and holds code -2 from 1600 ns, and
+0.62 mV is left in cycle 64. Its timing is that of every sample.
 
 .. image:: calibration.png
+
+The tracking waveform is the ``track`` testbench at tt (``signoff sim
+signoff/artia.toml track --corner tt`` at commit 04cf820): code 48 at sign 0
+is loaded at 0.9 us, the tests at 3.3 and 6.0 us show as cmp_en pulses, and
+the second one moves the code from -48 to -49. The eye's centre after the
+first test is -0.14 mV, and the eye is 88.7 mV with no error at a 0 V slice.
+
+.. image:: tracking.png
 
 The eye is the model's: the PRBS7 pattern through A(s) at tt, with the supply
 ripple at its worst phase. In the same runs the opening is 90.0 mV before and

@@ -21,6 +21,9 @@ sys.path.insert(0, str(ROOT))
 
 from model import bench, eye, transfer  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+from link_eye import EyeError, read_wave  # noqa: E402
+
 CONFIG = "signoff/artia.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLORS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
@@ -34,7 +37,6 @@ MODEL_KEYS = ("frequency", "core", "model", "input_density", "supply_frequency",
 MODEL_FIGURES = ("bw_core_mhz", "bw_model_mhz", "ripple_gain_db", "eye_mv")
 WAVE_COLUMNS = ["time", "vdiff", "signed_code", "v(done)", "v(chop)", "v(avg)"]
 TRACK_CODE_COLUMNS = ["time", "signed_code", "v(cmp_en)", "v(chop)"]
-TRACK_WAVE_COLUMNS = ["time", "vdiff"]
 CALIBRATION_FIGURES = ("done_cycle", "offset_after_mv", "offset_fine_mv", "search_code", "final_code")
 TRACK_FIGURES = ("centre_mv", "eye_mv", "errors", "code_low", "code_high")
 CALIBRATION_SAMPLES = 5
@@ -182,7 +184,9 @@ def run_track():
     folder = TRACK_RUNS / "tt"
     check_extracted(folder)
     code = read_columns(folder / "track_code.txt", TRACK_CODE_COLUMNS)
-    wave = read_columns(folder / "track_wave.txt", TRACK_WAVE_COLUMNS)
+    # the eye script reads this file as plain columns, so it has no header
+    times, values = read_wave(str(folder / "track_wave.txt"))
+    wave = {"time": times, "vdiff": values}
     return code, wave, figures
 
 
@@ -312,7 +316,7 @@ def plot_calibration(wave, figures, sample, footer, report):
     figure, (upper, lower) = new_figure(rows=2)
     upper.plot(time_ns, wave["vdiff"][shown] * 1e3, color="tab:blue", label="whole circuit, extracted core")
     upper.set_ylabel("Output (mV)")
-    upper.set_title(f"Search and refinement after reset at tt, mismatch sample {sample}, track high")
+    upper.set_title(f"Search and refinement at tt, track high, mismatch sample {sample}")
     lower.step(time_ns, wave["signed_code"][shown], where="post", color="tab:orange", label="signed code")
     lower.set_ylabel("Signed code")
     lower.set_xlabel("Time (ns)")
@@ -468,6 +472,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (PlotError, ValueError, OSError) as error:
+    except (PlotError, EyeError, ValueError, OSError) as error:
         print(f"plots: error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -123,7 +123,16 @@ configuration hold the core's extracted netlist.
 
 `signoff run --release` was last run at commit 14f8516, before the
 background mode, when all three configurations ended SIGNOFF PASS with an
-empty `signoff/pending`. CI_RESULT
+empty `signoff/pending`. `.ci/run` on a clean clone of commit bbba8f0, with
+../shared beside it and an empty HOME, exited 0 in 1558 s (26 min) on 8
+cores, over the 25 minutes that the background mode allows: 92 tests passed,
+SIGNOFF OPEN for `signoff/artia.toml` (only the four pending model rows
+failed, and all five faults were caught) and SIGNOFF PASS for the other two,
+with the figures of run B at commit 3fcdeaa to the last digit. signoff starts
+the runs in the order of the locked rows, so the tracking runs, about 9 CPU
+minutes each, start only after the 160 runs of those rows. Later commits
+change documents, plots, the plot script and an unkeyed note on `signoff/pending`
+only.
 
 The datasheet is `doc/datasheet.rst`, the loop design and the model are
 described in `doc/design_notes.rst`, and the crossings in `doc/crossings.rst`.
