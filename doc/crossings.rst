@@ -62,4 +62,49 @@ resistors and high capacitors together, which lowers the phantom zero
 with Cf at 0.8 and 1.25 times its value is 57.4 degrees at ss_cold_low,
 0.4 degrees above its 57 degree row.
 
+``crossings/artia_crossings.toml`` also holds comparator_chop and
+calibration, with the background mode's rows on the nominal circuit (no
+mismatch). ``make crossings`` was not rerun in full after they were added, so
+``crossings/table.rst`` below does not yet hold them. Each was run alone at
+the five crossings with ``signoff sim crossings/artia_crossings.toml BENCH
+--corner CROSSING`` at commit bbba8f0, and every row is met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Comparator residual (mV)
+     - Decision (ns)
+     - Offset in cycle 16 (mV)
+     - Offset in cycle 64 (mV)
+   * - ss_hot_low
+     - 0
+     - 1.68
+     - 0.82
+     - 0.82
+   * - ss_cold_low
+     - 0
+     - 3.46
+     - 0.74
+     - 0.74
+   * - ff_cold_high
+     - 0.03
+     - 1.29
+     - 1.06
+     - 0.00
+   * - ff_hot_low
+     - 0.03
+     - 1.19
+     - 0.83
+     - 0.00
+   * - ff_hot_high
+     - 0.03
+     - 0.93
+     - 1.15
+     - 0.00
+
+The search finishes in cycle 10 at every crossing. At the two ss crossings
+the refinement finds no code closer than the search's, so both offsets are
+equal.
+
 .. include:: ../crossings/table.rst
