@@ -177,7 +177,8 @@ Front end that doubles the comparator's own offset
 --------------------------------------------------
 
 With the first gate resistors (w 0.35, l 9.3, 10 kOhm), the chop-0 trip of 30
-samples at tt spread with a sigma of 2.65 mV and reached -8.0 mV, and the
+samples at tt (``signoff sim signoff/artia.toml comparator_chop --samples 30``
+during the design, outside CI) spread with a sigma of 2.65 mV and reached -8.0 mV, and the
 model's ten copies gave 3.6 mV. The chopper removes this from the residual,
 but the search leaves the output at the comparator's trip, the refinement's
 walk of 16 LSB covers an offset of 8 LSB only, and the tracking loop's dead
@@ -197,10 +198,12 @@ Tracking that overshoots into the clamp
 ---------------------------------------
 
 The first tracking loop doubled its stride up to 16 LSB while acquiring. In
-the model a 0 to 50 uA stream took codes such as -33, -49 and -63, and 258 of
+the model (``signoff sim signoff/artia.toml model`` at tt and ss_hot during the
+design, outside CI) a 0 to 50 uA stream took codes such as -33, -49 and -63, and 258 of
 1000 samples at tt (348 at ss_hot) reached the clamp, all during acquisition.
 The stride now starts at 8 without doubling and halves at each reversal and
-undo, which left 1 sample at the clamp at tt and at ss_hot (a sample whose
+undo, which left 1 sample at the clamp at tt and at ss_hot in the same kind of
+run (a sample whose
 traffic code is -57 passes -56 and steps into the clamp before reversing).
 Acquisition fell from 230 to 65 us at tt.
 
@@ -209,7 +212,8 @@ Tracking that sticks after an undo
 
 In the first loop a zone result right after an undo held the code, so the
 owed moves were never paid and the centre stayed up to the comparator's
-offset away from 0 V (4.15 mV without noise in the model). Such a result now
+offset away from 0 V (4.15 mV without noise, in a run of the emulation on the
+model's data outside the project). Such a result now
 parks and owes the offset's LSB from the code that was restored.
 
 Tracking that jumps across its zone
@@ -260,3 +264,29 @@ The first logic bench caught the chop-lag fault in only a few noisy cases,
 because a vote of three hides a wrong last decision unless the first two
 disagree. An alternating comparator case, in which every vote is decided by
 its last decision, now shows the fault every time.
+
+Tracking bench loaded off the centre
+------------------------------------
+
+The first ``track`` deck loaded code 45, from the 1.119 uA DAC step, but one
+code moves the output as 1.03 uA of photocurrent does, so 50 uA of DAC current
+takes about 48 codes. At ss_hot the eye's centre was -2.88 mV in ``signoff sim
+signoff/artia.toml track --corner ss_hot`` during the design, because the loop
+confirms a lone outside test before it moves and the deck runs only two tests.
+The deck now loads code 48, and CI's run gives 0.14 to 1.67 mV over the
+corners.
+
+Tracking waveform with a header
+-------------------------------
+
+Writing the code and chop columns with names turned on also gave the
+waveform file for the eye script a header line, which the script refuses,
+so every corner of ``track`` gave no figure. The deck turns the names off
+again before it writes the waveform.
+
+Stride narrower than the move
+-----------------------------
+
+With ACQ_MAX at 8 the stride register shrank to 4 bits, so padding it with
+three zeros gave a 7-bit move, and Verilator refused the build (WIDTHEXPAND).
+The move is now cast to 8 bits.

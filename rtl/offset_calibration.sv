@@ -25,8 +25,8 @@ module offset_calibration (
   // Three decisions a vote, so that one flipped by output noise is outvoted
   localparam int VOTE_LENGTH = 3;
 
-  // Acquisition starts at 8 LSB a move, small enough that an overshoot stays clear of the
-  // clamp, and six moves still reach the 45 LSB that a 50 uA stream needs
+  // Acquisition starts at 8 LSB a move, because 16 carried a quarter of the model's samples
+  // into the clamp on an overshoot, and six moves still reach the 45 LSB of a 50 uA stream
   localparam int ACQ_MAX = 8;
 
   localparam int TEST_CYCLES = SETTLE_CYCLES + 2 * VOTE_LENGTH;
