@@ -10,7 +10,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/offset_calibration_cosim.so
 COSIM_SOURCES := rtl/offset_calibration_cosim.v rtl/offset_calibration.sv
 
-.PHONY: all cosim deps pytest signoff test run crossings wired wires clean logic flow model plots
+.PHONY: all cosim deps pytest signoff test run crossings wired wires clean logic flow model plots track-long
 
 all: cosim
 
@@ -53,6 +53,19 @@ logic:
 
 flow:
 	bash benches/flow.sh
+
+# Track on transistors from the dark search until the loop settles, outside CI
+# About an hour of one core at tt. The code and trim changes are kept for the datasheet.
+LONG_PATTERN := build/benches/prbs7_long.spice
+LONG_RUN := build/track_long
+
+$(LONG_PATTERN): benches/prbs.py
+	mkdir -p $(dir $@)
+	$(PYTHON) benches/prbs.py --unit --start 4e-6 --repeats 114 $@
+
+track-long: cosim layout $(LONG_PATTERN)
+	signoff sim benches/track_long.toml track_long --corner tt --out $(LONG_RUN) | tee $(LONG_RUN).log
+	cp $(LONG_RUN)/spec/track_long/tt/track_long_changes.csv doc/track_long_changes.csv
 
 # Run the model at typical
 model: cosim layout

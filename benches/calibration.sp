@@ -3,7 +3,7 @@ artia offset calibration after reset
 .include $ROOT/benches/startup.spice
 
 * search and refinement, on the 20 MHz clock
-.param clock_period=50e-9 track_on=1 load_on=0 preset_sign=0 preset_code=0
+.param clock_period=50e-9 track_on=1 load_on=0 preset_sign=0 preset_code=0 preset_trim_sign=0 preset_trim=0
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ Rinn inn_src inn 50
 Cinp inp 0 100f
 Cinn inn 0 100f
 
-Xdut vdd 0 clk en 0 0 inp inn q comparator
+Xdut vdd 0 clk en 0 0 0 0 0 0 0 0 0 inp inn q comparator
 
 .control
 set num_threads=1

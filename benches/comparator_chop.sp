@@ -24,7 +24,7 @@ Rinn inn_src inn 50
 Cinp inp 0 100f
 Cinn inn 0 100f
 
-Xdut vdd 0 clk en chop avg inp inn q comparator
+Xdut vdd 0 clk en chop avg 0 0 0 0 0 0 0 inp inn q comparator
 
 .csparam vhigh={vdd}
 

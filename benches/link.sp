@@ -4,7 +4,7 @@ artia PRBS7 link after calibration
 .include $ROOT/benches/startup.spice
 
 * search only, on the 20 MHz clock
-.param clock_period=50e-9 track_on=0 load_on=0 preset_sign=0 preset_code=0
+.param clock_period=50e-9 track_on=0 load_on=0 preset_sign=0 preset_code=0 preset_trim_sign=0 preset_trim=0
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ artia loop gain
 Xbias vdd 0 iref vbn vbc vcg vbp vbpc bias
 Xcore vdd 0 inp inn outp outn fbp fbn vcg vbn vbc tia_core
 Xdac vdd 0 vbp vbpc sign d5 d4 d3 d2 d1 d0 inp inn offset_dac
-Xcmp vdd 0 clk en 0 0 outp outn q comparator
+Xcmp vdd 0 clk en 0 0 0 0 0 0 0 0 0 outp outn q comparator
 
 * wire estimates as in the top level
 Cw_inp inp 0 5f

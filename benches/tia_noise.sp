@@ -2,7 +2,7 @@ artia input-referred noise
 .include $ROOT/cells/artia.spice
 .include $ROOT/benches/fixture.spice
 
-Xartia vdd 0 iref inp inn outp outn clk en q sign d5 d4 d3 d2 d1 d0 0 0 artia
+Xartia vdd 0 iref inp inn outp outn clk en q sign d5 d4 d3 d2 d1 d0 0 0 0 0 0 0 0 0 0 artia
 
 * photodiode signal
 Ipd inn inp dc 0 ac 1

@@ -9,7 +9,7 @@ Cpd_n inn 0 150f
 Cload_p outp 0 100f
 Cload_n outn 0 100f
 
-Xartia vdd 0 iref inp inn outp outn clk en q sign d5 d4 d3 d2 d1 d0 0 0 artia
+Xartia vdd 0 iref inp inn outp outn clk en q sign d5 d4 d3 d2 d1 d0 0 0 0 0 0 0 0 0 0 artia
 
 * comparator idle, DAC code from the bench
 Vclk clk 0 {vdd}

@@ -8,7 +8,7 @@ artia tracking in PRBS7 traffic from a loaded code
 * code moves the output as about 1.03 uA of photocurrent does, so 48 codes are near the
 * centre. The 50.125 ns period walks the loop's kicks, chop toggles and code steps through
 * every phase of the 2.5 ns bit.
-.param clock_period=50.125e-9 track_on=1 load_on=1 preset_sign=0 preset_code=48
+.param clock_period=50.125e-9 track_on=1 load_on=1 preset_sign=0 preset_code=48 preset_trim_sign=0 preset_trim=0
 .param one_current=50u
 
 * photodiode current, 0 to 50 uA

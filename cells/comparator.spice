@@ -1,6 +1,6 @@
 * StrongARM comparator
 
-.subckt comparator vdd vss clk en chop avg inp inn q
+.subckt comparator vdd vss clk en chop avg tsign t5 t4 t3 t2 t1 t0 inp inn q
 
 * Make the select and chop complements
 Xavg_inv_n avg_b avg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static input, minimum
@@ -16,29 +16,37 @@ XRfilt_n inn filt_n vss sky130_fd_pr__res_high_po w=0.35 l=248 $ same as XRfilt_
 XCfilt_p filt_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=60 $ 3.63 pF, 30 um keeps it within the widest MIM plate
 XCfilt_n filt_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=60 $ same as XCfilt_p
 
-* Select the outputs (avg low) or the filtered nodes (avg high)
-* The pair's kick current crosses these switches and the chopper while it decides, and their
-* on-resistance mismatch is an offset that chopping does not remove. Low-threshold devices
-* give the most overdrive at the 0.6 V common mode, where the p halves barely conduct and
-* are kept minimum.
-Xdirect_p_n sel_p avg_b inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.4 kOhm at tt, 0.5 kOhm at ss_cold, wider costs output load
-Xdirect_p_p sel_p avg inp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-Xdirect_n_n sel_n avg_b inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as Xdirect_p_n
-Xdirect_n_p sel_n avg inn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-Xfiltered_p_n sel_p avg filt_p vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 3x for matching, off it adds only one junction to the output
-Xfiltered_p_p sel_p avg_b filt_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-Xfiltered_n_n sel_n avg filt_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ same as Xfiltered_p_n
-Xfiltered_n_p sel_n avg_b filt_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+* Chop the outputs and the filtered nodes, crossed while chop is high
+* The pair's kick current crosses these switches while it decides, and their on-resistance
+* mismatch is an offset that chopping does not remove. The selector sits behind them, inside
+* the chop boundary, so that its own mismatch cancels. Low-threshold devices give the most
+* overdrive at the 0.6 V common mode, where the p halves barely conduct and are kept minimum.
+Xstraight_p_n swap_p chop_b inp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ a sigma of threshold moves the residual by 0.06 mV at ss_hot, 36 fF on each output in all
+Xstraight_p_p swap_p chop inp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xcross_p_n swap_n chop inp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ same as Xstraight_p_n
+Xcross_p_p swap_n chop_b inp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xstraight_n_n swap_n chop_b inn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ same as Xstraight_p_n
+Xstraight_n_p swap_n chop inn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xcross_n_n swap_p chop inn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ same as Xstraight_p_n
+Xcross_n_p swap_p chop_b inn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xfiltered_straight_p_n fswap_p chop_b filt_p vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as Xstraight_p_n, wider adds chop charge on the filter
+Xfiltered_straight_p_p fswap_p chop filt_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xfiltered_cross_p_n fswap_n chop filt_p vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ same as Xfiltered_straight_p_n
+Xfiltered_cross_p_p fswap_n chop_b filt_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xfiltered_straight_n_n fswap_n chop_b filt_n vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ same as Xfiltered_straight_p_n
+Xfiltered_straight_n_p fswap_n chop filt_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xfiltered_cross_n_n fswap_p chop filt_n vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ same as Xfiltered_straight_p_n
+Xfiltered_cross_n_p fswap_p chop_b filt_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
 
-* Chop the pair's inputs, crossed while chop is high
-Xstraight_p_n swap_p chop_b sel_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as the direct switch, four junctions sit on each node
-Xstraight_p_p swap_p chop sel_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-Xstraight_n_n swap_n chop_b sel_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as Xstraight_p_n
-Xstraight_n_p swap_n chop sel_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-Xcross_p_n swap_p chop sel_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as Xstraight_p_n
-Xcross_p_p swap_p chop_b sel_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-Xcross_n_n swap_n chop sel_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as Xstraight_p_n
-Xcross_n_p swap_n chop_b sel_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+* Select the outputs (avg low) or the filtered nodes (avg high)
+Xdirect_p_n sel_p avg_b swap_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ in series with the chopper, sized for the decision time
+Xdirect_p_p sel_p avg swap_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xdirect_n_n sel_n avg_b swap_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as Xdirect_p_n
+Xdirect_n_p sel_n avg swap_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xfiltered_p_n sel_p avg fswap_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as Xdirect_p_n
+Xfiltered_p_p sel_p avg_b fswap_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xfiltered_n_n sel_n avg fswap_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as Xdirect_p_n
+Xfiltered_n_p sel_n avg_b fswap_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
 
 * Isolate the pair's gates
 * The gates jump about 0.2 V when the tail rises. The resistors hold that kick charge on the
@@ -46,8 +54,8 @@ Xcross_n_p swap_n chop_b sel_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as
 * with the pair when chopped, so their own mismatch cancels in the residual. The gates are
 * still recovering through them at the decision, so their mismatch is a raw trip offset,
 * near 0.7 mV per percent for a narrow 10 kOhm strip. Wide strips make it negligible.
-XRiso_p swap_p gate_p vss sky130_fd_pr__res_high_po w=2 l=28.6 $ 5 kOhm, keeps the decision near 3.6 ns at ss_cold with the larger pair
-XRiso_n swap_n gate_n vss sky130_fd_pr__res_high_po w=2 l=28.6 $ same as XRiso_p
+XRiso_p sel_p gate_p vss sky130_fd_pr__res_high_po w=2 l=28.6 $ 5 kOhm, keeps the decision near 3.6 ns at ss_cold with the larger pair
+XRiso_n sel_n gate_n vss sky130_fd_pr__res_high_po w=2 l=28.6 $ same as XRiso_p
 
 * Buffer the clock and gate it with en
 * reset is high while clk is high or en is low, so en low parks the latch in reset with no
@@ -108,6 +116,160 @@ Xzero_n_fb zero_stack hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as
 Xout_n q hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ a few fF of load only
 Xout_p q hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ 2x for an even edge
 
+* Decode the trim code
+* raise follows a bit while tsign is high, lower while it is low. Every trim gate is driven
+* by an inverter whose input is high at a zero code whatever tsign is, so both drains see the
+* same drive. The inverters are sized to their load, so that the drive's lag on the drain
+* edge is the same fraction in every bit.
+Xtsign_inv_n tsign_b tsign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static input, minimum
+Xtsign_inv_p tsign_b tsign vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise0_nand_na raise0_b t0 raise0_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static, minimum
+Xraise0_nand_nb raise0_stack tsign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise0_nand_pa raise0_b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise0_nand_pb raise0_b tsign vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise0_inv_n raise0 raise0_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives about 1 um of trim gate
+Xraise0_inv_p raise0 raise0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as Xraise0_inv_n
+Xlower0_nand_na lower0_b t0 lower0_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static, minimum
+Xlower0_nand_nb lower0_stack tsign_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xlower0_nand_pa lower0_b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xlower0_nand_pb lower0_b tsign_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xlower0_inv_n lower0 lower0_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives about 1 um of trim gate
+Xlower0_inv_p lower0 lower0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as Xlower0_inv_n
+Xidle0_inv_n idle0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives about 1 um of trim gate
+Xidle0_inv_p idle0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as Xidle0_inv_n
+Xraise1_nand_na raise1_b t1 raise1_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static, minimum
+Xraise1_nand_nb raise1_stack tsign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise1_nand_pa raise1_b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise1_nand_pb raise1_b tsign vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise1_inv_n raise1 raise1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives about 1 um of trim gate
+Xraise1_inv_p raise1 raise1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as Xraise1_inv_n
+Xlower1_nand_na lower1_b t1 lower1_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static, minimum
+Xlower1_nand_nb lower1_stack tsign_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xlower1_nand_pa lower1_b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xlower1_nand_pb lower1_b tsign_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xlower1_inv_n lower1 lower1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives about 1 um of trim gate
+Xlower1_inv_p lower1 lower1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as Xlower1_inv_n
+Xidle1_inv_n idle1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives about 1 um of trim gate
+Xidle1_inv_p idle1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as Xidle1_inv_n
+Xraise2_nand_na raise2_b t2 raise2_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static, minimum
+Xraise2_nand_nb raise2_stack tsign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise2_nand_pa raise2_b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise2_nand_pb raise2_b tsign vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise2_inv_n raise2 raise2_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives about 1 um of trim gate
+Xraise2_inv_p raise2 raise2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as Xraise2_inv_n
+Xlower2_nand_na lower2_b t2 lower2_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static, minimum
+Xlower2_nand_nb lower2_stack tsign_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xlower2_nand_pa lower2_b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xlower2_nand_pb lower2_b tsign_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xlower2_inv_n lower2 lower2_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives about 1 um of trim gate
+Xlower2_inv_p lower2 lower2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as Xlower2_inv_n
+Xidle2_inv_n idle2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives about 1 um of trim gate
+Xidle2_inv_p idle2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as Xidle2_inv_n
+Xraise3_nand_na raise3_b t3 raise3_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static, minimum
+Xraise3_nand_nb raise3_stack tsign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise3_nand_pa raise3_b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise3_nand_pb raise3_b tsign vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise3_inv_n raise3 raise3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ drives 0.5 um of trim gate
+Xraise3_inv_p raise3 raise3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ same as Xraise3_inv_n
+Xraise3_keep_n raise3_keep raise3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ same as Xraise3_inv_n
+Xraise3_keep_p raise3_keep raise3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ same as Xraise3_inv_n
+Xlower3_nand_na lower3_b t3 lower3_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static, minimum
+Xlower3_nand_nb lower3_stack tsign_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xlower3_nand_pa lower3_b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xlower3_nand_pb lower3_b tsign_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xlower3_inv_n lower3 lower3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ drives 0.5 um of trim gate
+Xlower3_inv_p lower3 lower3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ same as Xlower3_inv_n
+Xlower3_keep_n lower3_keep lower3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ same as Xlower3_inv_n
+Xlower3_keep_p lower3_keep lower3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ same as Xlower3_inv_n
+Xraise4_nand_na raise4_b t4 raise4_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static, minimum
+Xraise4_nand_nb raise4_stack tsign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise4_nand_pa raise4_b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise4_nand_pb raise4_b tsign vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise4_inv_n raise4 raise4_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives about 1 um of trim gate
+Xraise4_inv_p raise4 raise4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as Xraise4_inv_n
+Xraise4_keep_n raise4_keep raise4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as Xraise4_inv_n
+Xraise4_keep_p raise4_keep raise4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as Xraise4_inv_n
+Xlower4_nand_na lower4_b t4 lower4_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static, minimum
+Xlower4_nand_nb lower4_stack tsign_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xlower4_nand_pa lower4_b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xlower4_nand_pb lower4_b tsign_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xlower4_inv_n lower4 lower4_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives about 1 um of trim gate
+Xlower4_inv_p lower4 lower4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as Xlower4_inv_n
+Xlower4_keep_n lower4_keep lower4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as Xlower4_inv_n
+Xlower4_keep_p lower4_keep lower4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as Xlower4_inv_n
+Xraise5_nand_na raise5_b t5 raise5_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static, minimum
+Xraise5_nand_nb raise5_stack tsign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise5_nand_pa raise5_b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise5_nand_pb raise5_b tsign vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xraise5_inv_n raise5 raise5_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ drives 2 um of trim gate
+Xraise5_inv_p raise5 raise5_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ same as Xraise5_inv_n
+Xraise5_keep_n raise5_keep raise5 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ same as Xraise5_inv_n
+Xraise5_keep_p raise5_keep raise5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ same as Xraise5_inv_n
+Xlower5_nand_na lower5_b t5 lower5_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static, minimum
+Xlower5_nand_nb lower5_stack tsign_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xlower5_nand_pa lower5_b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xlower5_nand_pb lower5_b tsign_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xlower5_inv_n lower5 lower5_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ drives 2 um of trim gate
+Xlower5_inv_p lower5 lower5_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ same as Xlower5_inv_n
+Xlower5_keep_n lower5_keep lower5 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ same as Xlower5_inv_n
+Xlower5_keep_p lower5_keep lower5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ same as Xlower5_inv_n
+
+* Trim the drains
+* Each trim capacitor is a low-threshold gate over a channel tied to its drain, inverted over
+* the whole rise of the drain while its gate is high. Capacitance on drain_n slows it and
+* raises the trip. Bits 3 to 5 move half their weight onto one drain and half off the other,
+* so the sum of the two drains stays constant and the steps stay even at the carries. Bits 0
+* to 2 are smaller than a gate, so each is the difference of a wide gate on one drain and a
+* 0.42 um gate on the other, and an idle gate of their mean on each drain keeps the sum
+* constant. L 0.3 gives twice the capacitance of L 0.15 for the same junction and overlap,
+* which load the drains in every state. The gates of a drain share one diffusion.
+Xtrim0_raise_n drain_n raise0 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.541 l=0.3 nf=1 as=0.0784 ad=0.0784 ps=0.831 pd=0.831 $ one step, 0.121 um over Xtrim0_raise_p
+Xtrim0_raise_p drain_p raise0 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 nf=1 as=0.0609 ad=0.0609 ps=0.71 pd=0.71 $ minimum width
+Xtrim0_lower_p drain_p lower0 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.541 l=0.3 nf=1 as=0.0784 ad=0.0784 ps=0.831 pd=0.831 $ same as Xtrim0_raise_n
+Xtrim0_lower_n drain_n lower0 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 nf=1 as=0.0609 ad=0.0609 ps=0.71 pd=0.71 $ same as Xtrim0_raise_p
+Xtrim0_idle_n drain_n idle0 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.481 l=0.3 nf=1 as=0.0697 ad=0.0697 ps=0.771 pd=0.771 $ mean of 0.541 and 0.42
+Xtrim0_idle_p drain_p idle0 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.481 l=0.3 nf=1 as=0.0697 ad=0.0697 ps=0.771 pd=0.771 $ same as Xtrim0_idle_n
+Xtrim1_raise_n drain_n raise1 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.662 l=0.3 nf=1 as=0.096 ad=0.096 ps=0.952 pd=0.952 $ two steps over Xtrim1_raise_p
+Xtrim1_raise_p drain_p raise1 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 nf=1 as=0.0609 ad=0.0609 ps=0.71 pd=0.71 $ minimum width
+Xtrim1_lower_p drain_p lower1 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.662 l=0.3 nf=1 as=0.096 ad=0.096 ps=0.952 pd=0.952 $ same as Xtrim1_raise_n
+Xtrim1_lower_n drain_n lower1 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 nf=1 as=0.0609 ad=0.0609 ps=0.71 pd=0.71 $ same as Xtrim1_raise_p
+Xtrim1_idle_n drain_n idle1 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.541 l=0.3 nf=1 as=0.0784 ad=0.0784 ps=0.831 pd=0.831 $ mean of 0.662 and 0.42
+Xtrim1_idle_p drain_p idle1 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.541 l=0.3 nf=1 as=0.0784 ad=0.0784 ps=0.831 pd=0.831 $ same as Xtrim1_idle_n
+Xtrim2_raise_n drain_n raise2 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.904 l=0.3 nf=1 as=0.1311 ad=0.1311 ps=1.194 pd=1.194 $ four steps over Xtrim2_raise_p
+Xtrim2_raise_p drain_p raise2 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 nf=1 as=0.0609 ad=0.0609 ps=0.71 pd=0.71 $ minimum width
+Xtrim2_lower_p drain_p lower2 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.904 l=0.3 nf=1 as=0.1311 ad=0.1311 ps=1.194 pd=1.194 $ same as Xtrim2_raise_n
+Xtrim2_lower_n drain_n lower2 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 nf=1 as=0.0609 ad=0.0609 ps=0.71 pd=0.71 $ same as Xtrim2_raise_p
+Xtrim2_idle_n drain_n idle2 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.662 l=0.3 nf=1 as=0.096 ad=0.096 ps=0.952 pd=0.952 $ mean of 0.904 and 0.42
+Xtrim2_idle_p drain_p idle2 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.662 l=0.3 nf=1 as=0.096 ad=0.096 ps=0.952 pd=0.952 $ same as Xtrim2_idle_n
+Xtrim3_raise_n drain_n raise3 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ one gate, half of bit 3, sets the step
+Xtrim3_keep_n drain_n lower3_keep drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim3_lower_p drain_p lower3 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim3_keep_p drain_p raise3_keep drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim4_raise_n_a drain_n raise4 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim4_raise_n_b drain_n raise4 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim4_keep_n_a drain_n lower4_keep drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim4_keep_n_b drain_n lower4_keep drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim4_lower_p_a drain_p lower4 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim4_lower_p_b drain_p lower4 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim4_keep_p_a drain_p raise4_keep drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim4_keep_p_b drain_p raise4_keep drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim5_raise_n_a drain_n raise5 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim5_raise_n_b drain_n raise5 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim5_raise_n_c drain_n raise5 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim5_raise_n_d drain_n raise5 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim5_keep_n_a drain_n lower5_keep drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim5_keep_n_b drain_n lower5_keep drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim5_keep_n_c drain_n lower5_keep drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim5_keep_n_d drain_n lower5_keep drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim5_lower_p_a drain_p lower5 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim5_lower_p_b drain_p lower5 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim5_lower_p_c drain_p lower5 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim5_lower_p_d drain_p lower5 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim5_keep_p_a drain_p raise5_keep drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim5_keep_p_b drain_p raise5_keep drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim5_keep_p_c drain_p raise5_keep drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim5_keep_p_d drain_p raise5_keep drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+
 * Add wire estimates until the cell is drawn
 * Each net of a pair carries the same estimate as its twin, to keep the sides matched.
 Cw_clk clk vss 1f
@@ -123,15 +285,17 @@ Cw_inp inp vss 2f
 Cw_inn inn vss 2f
 Cw_filt_p filt_p vss 2f
 Cw_filt_n filt_n vss 2f
-Cw_sel_p sel_p vss 2f
-Cw_sel_n sel_n vss 2f
-Cw_swap_p swap_p vss 1f
-Cw_swap_n swap_n vss 1f
+Cw_swap_p swap_p vss 2f
+Cw_swap_n swap_n vss 2f
+Cw_fswap_p fswap_p vss 2f
+Cw_fswap_n fswap_n vss 2f
+Cw_sel_p sel_p vss 1f
+Cw_sel_n sel_n vss 1f
 Cw_gate_p gate_p vss 1f
 Cw_gate_n gate_n vss 1f
 Cw_tail tail vss 3f
-Cw_drain_p drain_p vss 3f
-Cw_drain_n drain_n vss 3f
+Cw_drain_p drain_p vss 5f
+Cw_drain_n drain_n vss 5f
 Cw_latch_p latch_p vss 1.5f
 Cw_latch_n latch_n vss 1.5f
 Cw_zero_b zero_b vss 1f
@@ -141,5 +305,58 @@ Cw_zero_stack zero_stack vss 0.3f
 Cw_hold hold vss 1f
 Cw_hold_b hold_b vss 1f
 Cw_q q vss 2f
+Cw_tsign tsign vss 1f
+Cw_tsign_b tsign_b vss 2f
+Cw_t0 t0 vss 1f
+Cw_t1 t1 vss 1f
+Cw_t2 t2 vss 1f
+Cw_t3 t3 vss 1f
+Cw_t4 t4 vss 1f
+Cw_t5 t5 vss 1f
+Cw_raise0_b raise0_b vss 0.5f
+Cw_raise0_stack raise0_stack vss 0.3f
+Cw_raise0 raise0 vss 2f
+Cw_lower0_b lower0_b vss 0.5f
+Cw_lower0_stack lower0_stack vss 0.3f
+Cw_lower0 lower0 vss 2f
+Cw_idle0 idle0 vss 2f
+Cw_raise1_b raise1_b vss 0.5f
+Cw_raise1_stack raise1_stack vss 0.3f
+Cw_raise1 raise1 vss 2f
+Cw_lower1_b lower1_b vss 0.5f
+Cw_lower1_stack lower1_stack vss 0.3f
+Cw_lower1 lower1 vss 2f
+Cw_idle1 idle1 vss 2f
+Cw_raise2_b raise2_b vss 0.5f
+Cw_raise2_stack raise2_stack vss 0.3f
+Cw_raise2 raise2 vss 2f
+Cw_lower2_b lower2_b vss 0.5f
+Cw_lower2_stack lower2_stack vss 0.3f
+Cw_lower2 lower2 vss 2f
+Cw_idle2 idle2 vss 2f
+Cw_raise3_b raise3_b vss 0.5f
+Cw_raise3_stack raise3_stack vss 0.3f
+Cw_raise3 raise3 vss 2f
+Cw_raise3_keep raise3_keep vss 1f
+Cw_lower3_b lower3_b vss 0.5f
+Cw_lower3_stack lower3_stack vss 0.3f
+Cw_lower3 lower3 vss 2f
+Cw_lower3_keep lower3_keep vss 1f
+Cw_raise4_b raise4_b vss 0.5f
+Cw_raise4_stack raise4_stack vss 0.3f
+Cw_raise4 raise4 vss 2f
+Cw_raise4_keep raise4_keep vss 1f
+Cw_lower4_b lower4_b vss 0.5f
+Cw_lower4_stack lower4_stack vss 0.3f
+Cw_lower4 lower4 vss 2f
+Cw_lower4_keep lower4_keep vss 1f
+Cw_raise5_b raise5_b vss 0.5f
+Cw_raise5_stack raise5_stack vss 0.3f
+Cw_raise5 raise5 vss 2f
+Cw_raise5_keep raise5_keep vss 1f
+Cw_lower5_b lower5_b vss 0.5f
+Cw_lower5_stack lower5_stack vss 0.3f
+Cw_lower5 lower5 vss 2f
+Cw_lower5_keep lower5_keep vss 1f
 
 .ends comparator

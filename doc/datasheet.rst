@@ -67,6 +67,10 @@ the calibration logic is the module ``offset_calibration`` in
    * - sign, d5 to d0
      - input
      - DAC sign and code, from the logic (sign 1 sends current into inp)
+   * - tsign, t5 to t0
+     - input
+     - comparator trim, sign and magnitude, from the logic (trim_sign,
+       trim[5:0]); a positive code raises the chop-0 trip point
    * - rst_n
      - logic input
      - asynchronous reset of the search, active low
@@ -77,11 +81,11 @@ the calibration logic is the module ``offset_calibration`` in
      - logic input
      - static mode: low for the search alone, high for the refinement and the
        background loop
-   * - load, preset[6:0]
+   * - load, preset[13:0]
      - logic input
-     - load high takes preset (preset[6] is the sign, preset[5:0] the
-       magnitude) as the code in place of the search, as a restore after
-       power-up; static
+     - load high takes preset in place of the dark sequence, as a restore
+       after power-up: preset[6] and preset[5:0] are the code's sign and
+       magnitude, preset[13] and preset[12:7] the trim's; static
 
 Operating conditions
 --------------------
@@ -522,14 +526,21 @@ Background mode
 ---------------
 
 Set track high before reset release. The search then runs on the direct path
-exactly as with track low and ends in cycle 10, but cmp_en stays high. From
-the next edge the refinement runs in the dark: chop is high, and the code
-walks one LSB at a time from the search's code until the inverted decision
-flips, each step decided by a majority of three decisions. The code then
-holds the midpoint of the chop-0 and chop-1 thresholds, which cancels the
-comparator's offset, and the walk's length gives that offset in whole LSB.
-The walk moves the output only between the two thresholds, so the offset in
-cycle 16 is still within the specification's 10 mV.
+exactly as with track low and ends in cycle 10, but cmp_en stays high, and a
+dark sequence follows that takes out the comparator's own offset with its trim
+and then centres the code. The comparator's trim sits on its pair's side of
+the chopper, so chopping swaps it together with the pair's own offset.
+
+1. A successive-approximation search of the trim runs with chop high at the
+   search's code. It ends where the chop-1 trip point meets the output that
+   the search left, and the trim is then set to half of that result, rounded
+   half away from zero. This leaves the comparator with half of the search's
+   last step as its offset.
+2. The code walks one LSB a vote with chop low, three decisions a vote, until
+   the vote turns, for at most 8 steps.
+3. Dark tests fill the cycles up to 62. A test is a vote with chop low and a
+   vote with chop high. When they agree the code steps one LSB, and when they
+   disagree the trim steps one code towards agreement.
 
 .. list-table::
    :header-rows: 1
@@ -537,34 +548,45 @@ cycle 16 is still within the specification's 10 mV.
    * - Rising edge after reset release
      - Action, track high
    * - 1 to 10
-     - the search, as with track low; done rises in cycle 10, cmp_en stays high
-       and chop rises
-   * - 11 onwards
-     - votes of three decisions with chop high, one code step after each vote,
-       at most 16 steps
-   * - by 62
-     - the midpoint is applied, chop falls, avg rises and cmp_en falls
-   * - every 54 cycles
-     - a tracking test: 48 idle cycles, three decisions with chop low, three
-       with chop high, then the code step
+     - the search, as with track low; done rises in cycle 10, cmp_en stays
+       high and chop rises
+   * - 11
+     - trim sign, from one decision at trim zero
+   * - 12 to 15
+     - trim bits 5 to 2, one decision each
+   * - 16 to 21
+     - trim bits 1 and 0, a vote of three each; in cycle 21 the trim is
+       halved and chop falls
+   * - 22 to 45 at most
+     - the code walk
+   * - up to 62
+     - dark tests, each ending by cycle 62
+   * - 63
+     - cmp_en low, code and trim still
+   * - 64
+     - avg and cmp_en rise, and tracking starts on the filtered path
 
-In a tracking test the filtered mean is above both chop thresholds, below
-both, or between them. The code steps only when both agree. After the
-refinement the first steps are 8 LSB, halved at each reversal and whenever a
-step lands between the thresholds, and once the steps are one LSB the code
-parks on the edge of that zone and moves in by the comparator's offset. A
-lone outside test while the code holds is acted on only when the next test
-agrees. The code clamps at plus and minus 63 and never wraps.
+In traffic the tests run back to back, six decisions each, and cmp_en stays
+high. A test whose two votes disagree steps the trim at once, whether or not
+the filter has settled, because a trim step does not move the filtered mean
+and the midpoint of the two trip points does not depend on the trim. A test
+counts for the code only when its first decision comes at least 48 cycles
+(2.4 us, two time constants of the slowest filter) after the last code
+change. Acquisition from the dark code moves the code by 16 LSB on the first
+counted test that agrees, halves the step at each reversal, and halves it
+again before any move that would reach plus or minus 63. A counted test that
+disagrees ends acquisition. Once the step is one LSB, the code moves one LSB
+only when 5 of 7 counted tests agree in direction, which keeps a single noisy
+test from moving it. Code and trim clamp at plus and minus 63 and never wrap.
 
-With load high the logic skips the search and the refinement, takes preset
-at the first edge after reset release, and raises done. With track low the
-code is then held, and with track high tracking starts from it with one-LSB
-steps. A loaded code has no measured comparator offset, so the loop parks on
-the zone edge, within the comparator's offset of 0 V.
+With load high the logic skips the dark sequence, takes the code and the trim
+from preset at the first edge after reset release, and raises done. With
+track low the code is then held and the trim stays at zero, and with track
+high tracking starts from them with one-LSB steps.
 
 Reset is for the dark only. A reset during traffic reruns the search and the
-refinement on live data, and the code they leave is wrong until tracking has
-acquired again.
+dark sequence on live data, and the code they leave is wrong until tracking
+has acquired again.
 
 Tracking holds the mean of the traffic at 0 V, so it needs DC-balanced
 traffic (scrambled or coded). A stream that is not balanced moves the centre

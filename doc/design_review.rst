@@ -278,3 +278,53 @@ column.
      - the model's ``track_dark_ramp_centre_mv`` and
        ``track_drift_centre_mv``; doc/failures.rst, "Drift inside the dead
        zone"
+   * - 29
+     - The tracking loop cannot see the mean inside plus or minus the
+       comparator's offset, because it moves only when the two chop states
+       agree.
+     - serious
+     - A sign and 6-bit trim of the comparator's offset sits on the pair's
+       drains, inside the chopper. One dark search of the trim with chop
+       high, halved, and in traffic every disagreement steps the trim.
+     - ``calibration`` row calibration_fine; the logic bench's dark and
+       drifting-offset cases; the model's figures are pending
+   * - 30
+     - The tracking bench shows that the mode keeps the eye, not that the
+       loop tracks.
+     - serious
+     - load restores the trim with the code, and ``make track-long`` runs
+       the whole circuit from the dark search until the loop settles.
+     - ``track``; the long run is not yet run (``signoff/pending``)
+   * - 31
+     - With the zone closed, a single noisy test would move the code.
+     - serious
+     - Once acquired, the code moves one LSB only when 5 of 7 settled tests
+       agree.
+     - logic bench case with a noisy comparator 0.3 LSB from a code (0
+       wrong-way steps in 442)
+   * - 32
+     - Two trim searches end after cycle 64.
+     - serious
+     - One trim search, halved, then a walk of at most 8 steps and dark tests
+       that end by cycle 62.
+     - logic bench, largest offset with noise (last dark move in cycle 60);
+       ``calibration`` at four corners
+   * - 33
+     - The post-amplifier's offset and input capacitance, and its duty-cycle
+       budget.
+     - serious
+     - Not built yet.
+     - ``signoff/pending``, post-amplifier
+   * - 34
+     - CI over its bound.
+     - serious
+     - load restores the trim so that ``track`` starts converged; a cost
+       table script (``doc/bench_cost.py``) reads a run folder.
+     - not yet timed on a clean clone (``signoff/pending``)
+   * - 35
+     - The chopped residual sat on its 0.5 mV row at ss_hot.
+     - minor
+     - The comparator's front end was rearranged so that the chopper sits
+       on the outputs and the filtered nodes, with the selector behind it,
+       inside the chop boundary.
+     - ``comparator_chop`` at ss_hot, 30 samples: 0.28 mV

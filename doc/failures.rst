@@ -290,3 +290,35 @@ Stride narrower than the move
 With ACQ_MAX at 8 the stride register shrank to 4 bits, so padding it with
 three zeros gave a 7-bit move, and Verilator refused the build (WIDTHEXPAND).
 The move is now cast to 8 bits.
+
+Noisy end of a long code walk
+-----------------------------
+
+The first trimmed dark sequence let the code walk 11 steps. In an emulation
+of the rules outside the repository (12,000 runs, comparator offsets of 3.9
+to 6.3 mV, 0.6 mV of noise), 65 runs ended more than 2 mV off, because a
+noisy last vote carried the walk one LSB past the trip point and no dark test
+was left to bring it back. The walk is now cut after 8 steps, which always
+leaves at least two dark tests before cycle 62, and the same runs then ended
+within 2 mV.
+
+Acquisition stepping onto the clamp
+-----------------------------------
+
+In the logic bench case "acquire +60 LSB at the guard, seed 3" (a mean of
+61.6 LSB), the code went 58, 62, 63. The test at 62 still saw the filter
+lagging about 0.35 LSB after the 4-LSB move and agreed upwards, and the guard
+halved the stride only down to one LSB. Acquisition now never makes a
+one-LSB move onto plus or minus 63 and leaves it to the count, and the same
+sweep (40 seeds for each mean of 61.4 to 61.8 LSB) no longer reaches the
+clamp.
+
+Carry run settling away from the carry
+--------------------------------------
+
+With the count rule, the ``track`` run at tt with a 34 uA one level and code
+32 loaded moved to code 33 and not across 31/32 (``signoff sim
+signoff/artia.toml track --corner tt`` during the design, eye 60.1 mV, no
+error). The row still holds, but the run does not show a step across the
+carry. A one level whose settled code lies between 31 and 32 has not been
+chosen yet.

@@ -6,7 +6,7 @@ current_design offset_calibration
 create_clock -name clk -period 50 [get_ports clk]
 
 # Set port drive and load
-# Each output sees about 10 fF of DAC gate and wire.
+# Each output sees about 10 fF of DAC or trim gate and wire.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {cmp rst_n track load preset[*]}]
 set_load 0.01 [all_outputs]
 
@@ -19,9 +19,10 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -clock_fall -max 5 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0 [get_ports cmp]
 
-# Time the DAC code and cmp_en to the falling edge
-# The DAC settles during the high half and must be steady when the comparator
-# decides, so the logic keeps 5 ns of the 25 ns and leaves 20 ns to the DAC.
+# Time the DAC code, the trim and cmp_en to the falling edge
+# The DAC and the comparator's trim settle during the high half and must be
+# steady when the comparator decides, so the logic keeps 5 ns of the 25 ns and
+# leaves 20 ns to the DAC.
 set_output_delay -clock clk -clock_fall -max 20 [all_outputs]
 set_output_delay -clock clk -clock_fall -min 0 [all_outputs]
 

@@ -128,7 +128,7 @@ def closed_loop_deck(corner):
                 f"alter @vd{bit}[dc] = 0",
             ]
     body = f"""
-Xartia vdd 0 iref inp inn outp outn clk en q sign d5 d4 d3 d2 d1 d0 0 0 artia
+Xartia vdd 0 iref inp inn outp outn clk en q sign d5 d4 d3 d2 d1 d0 0 0 0 0 0 0 0 0 0 artia
 
 * photodiode signal
 Ipd inn inp dc 0 ac 1
@@ -164,7 +164,7 @@ def open_loop_deck(corner):
 Xbias vdd 0 iref vbn vbc vcg vbp vbpc bias
 Xcore vdd 0 inp inn outp outn fbp fbn vcg vbn vbc tia_core
 Xdac vdd 0 vbp vbpc sign d5 d4 d3 d2 d1 d0 inp inn offset_dac
-Xcmp vdd 0 clk en 0 0 outp outn q comparator
+Xcmp vdd 0 clk en 0 0 0 0 0 0 0 0 0 outp outn q comparator
 {WIRE_LOADS}
 * break the loop between the outputs and the feedback networks
 * The inductors close it for the operating point only, and the 1 F capacitors tie
@@ -214,7 +214,7 @@ wrdata feedback.txt feedback
 def amplifier_deck(corner, seed):
     """Output offset and supply transfer of one mismatch sample."""
     body = f"""
-Xartia vdd 0 iref inp inn outp outn clk en q sign d5 d4 d3 d2 d1 d0 0 0 artia
+Xartia vdd 0 iref inp inn outp outn clk en q sign d5 d4 d3 d2 d1 d0 0 0 0 0 0 0 0 0 0 artia
 {CODE_SOURCES}
 {CONTROL_START}
 op
@@ -237,7 +237,7 @@ wrdata supply_seed{seed}.txt supply
 def offset_deck(corner, seed, temperature):
     """Output offset of one mismatch sample at a temperature."""
     body = f"""
-Xartia vdd 0 iref inp inn outp outn clk en q sign d5 d4 d3 d2 d1 d0 0 0 artia
+Xartia vdd 0 iref inp inn outp outn clk en q sign d5 d4 d3 d2 d1 d0 0 0 0 0 0 0 0 0 0 artia
 {CODE_SOURCES}
 {CONTROL_START}
 op
@@ -293,7 +293,7 @@ def comparator_deck(corner):
             f"Rinn{copy} inn_src{copy} inn{copy} 50",
             f"Cinp{copy} inp{copy} 0 100f",
             f"Cinn{copy} inn{copy} 0 100f",
-            f"X{copy} vdd 0 clk{copy} en chop 0 inp{copy} inn{copy} q{copy} comparator",
+            f"X{copy} vdd 0 clk{copy} en chop 0 0 0 0 0 0 0 0 inp{copy} inn{copy} q{copy} comparator",
         ]
     passes = staircase(0, False) + staircase(0, True) + ["alter @vchop[dc] = $&vhigh"]
     passes += staircase(1, False) + staircase(1, True)
@@ -345,7 +345,7 @@ Rinp inp_src inp 50
 Rinn inn_src inn 50
 Cinp inp 0 100f
 Cinn inn 0 100f
-Xdut vdd 0 clk en chop avg inp inn q comparator
+Xdut vdd 0 clk en chop avg 0 0 0 0 0 0 0 inp inn q comparator
 {CONTROL_START}
 save v(xdut.filt_p) v(xdut.filt_n)
 tran 10n {FILTER_STOP_US}u

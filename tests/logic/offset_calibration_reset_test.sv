@@ -7,12 +7,13 @@ module offset_calibration_reset_test;
   localparam int Cases = 4;
   localparam int ResetCycles = 4;
   localparam int ReleasedCycles = 12;
-  localparam int TrackingCycles = 210;
-  localparam int RestartCycles = 70;
-  localparam int Outputs = 11;
+  localparam int TrackingCycles = 400;
+  localparam int RestartCycles = 90;
+  localparam int Outputs = 18;
+  localparam int FirstDecision = 4;
 
-  // Preset plus 22 for the loaded case
-  localparam logic [6:0] Preset = {1'b1, 6'd22};
+  // Preset code plus 22 and trim minus 9 for the loaded case
+  localparam logic [13:0] Preset = {1'b0, 6'd9, 1'b1, 6'd22};
 
   logic clk = 1'b0;
   logic rst_n;
@@ -30,44 +31,42 @@ module offset_calibration_reset_test;
     logic       cmp_en;
     logic       chop;
     logic       avg;
+    logic       trim_sign;
+    logic [5:0] trim;
     logic       load;
 
     assign load = index == 3;
 
     offset_calibration calibration (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .cmp   (cmp[index]),
-        .track (1'b1),
-        .load  (load),
-        .preset(Preset),
-        .sign  (sign),
-        .code  (code),
-        .done  (done),
-        .cmp_en(cmp_en),
-        .chop  (chop),
-        .avg   (avg)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .cmp      (cmp[index]),
+        .track    (1'b1),
+        .load     (load),
+        .preset   (Preset),
+        .sign     (sign),
+        .code     (code),
+        .done     (done),
+        .cmp_en   (cmp_en),
+        .chop     (chop),
+        .avg      (avg),
+        .trim_sign(trim_sign),
+        .trim     (trim)
     );
 
-    assign outputs[index] = {avg, chop, cmp_en, done, sign, code};
+    assign outputs[index] = {trim_sign, trim, avg, chop, cmp_en, done, sign, code};
   end
 
   // Name the cases, each tracking after its own search or load from power-up
-  // The third drives cmp unknown through each reset and until the falling edge before the
-  // search reads its first decision, as a comparator that has not yet decided would. The
-  // fourth loads a code, so its comparator is parked until tracking's first vote, and its cmp
-  // stays unknown until then. Every output must stay known, because the logic takes no
-  // decision before then.
+  // The last two drive cmp unknown through each reset and until the falling edge before the
+  // logic reads its first decision in cycle 4, as a comparator that has not yet decided
+  // would. The fourth loads a code and trim, and tracking's tests read cmp from cycle 4 too.
+  // Every output must stay known, because the logic takes no decision before then.
   function automatic string case_name(int index);
     if (index == 0) return "cmp low";
     if (index == 1) return "cmp high";
     if (index == 2) return "cmp unknown until the first decision";
-    return "loaded, cmp unknown until tracking's first decision";
-  endfunction
-
-  function automatic int first_decision(int index);
-    if (index == 3) return 52;
-    return 4;
+    return "loaded, cmp unknown until the first decision";
   endfunction
 
   function automatic string output_name(int position);
@@ -76,7 +75,9 @@ module offset_calibration_reset_test;
     if (position == 7) return "done";
     if (position == 8) return "cmp_en";
     if (position == 9) return "chop";
-    return "avg";
+    if (position == 10) return "avg";
+    if (position < 17) return $sformatf("trim[%0d]", position - 11);
+    return "trim_sign";
   endfunction
 
   // Record every output bit that is x or z, once for each case
@@ -100,7 +101,7 @@ module offset_calibration_reset_test;
   // Let the last two comparators decide from the falling edge before their first decision
   for (genvar late = 2; late < Cases; late++) begin : decide
     always @(negedge clk) begin
-      if (rst_n === 1'b1 && released_cycle >= first_decision(late) - 1) cmp[late] <= cmp[late] !== 1'b1;
+      if (rst_n === 1'b1 && released_cycle >= FirstDecision - 1) cmp[late] <= cmp[late] !== 1'b1;
     end
   end
 

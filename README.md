@@ -37,9 +37,9 @@ loop holds the mean of the traffic, read through a 1 us filter, at 0 V.
 | tia_core | cells/tia_core.spice | vdd vss inp inn outp outn fbp fbn vcg vbn vbc |
 | bias | cells/bias.spice | vdd vss iref vbn vbc vcg vbp vbpc |
 | offset_dac | cells/offset_dac.spice | vdd vss vbp vbpc sign d5 d4 d3 d2 d1 d0 injp injn |
-| comparator | cells/comparator.spice | vdd vss clk en chop avg inp inn q |
-| top level | cells/artia.spice | vdd vss iref inp inn outp outn clk cmp_en q sign d5 d4 d3 d2 d1 d0 chop avg |
-| offset_calibration | rtl/offset_calibration.sv | clk rst_n cmp track load preset[6:0] / sign code[5:0] done cmp_en chop avg |
+| comparator | cells/comparator.spice | vdd vss clk en chop avg tsign t5 t4 t3 t2 t1 t0 inp inn q |
+| top level | cells/artia.spice | vdd vss iref inp inn outp outn clk cmp_en q sign d5 d4 d3 d2 d1 d0 chop avg tsign t5 t4 t3 t2 t1 t0 |
+| offset_calibration | rtl/offset_calibration.sv | clk rst_n cmp track load preset[13:0] / sign code[5:0] done cmp_en chop avg trim_sign trim[5:0] |
 
 ## Results
 
@@ -142,6 +142,37 @@ described in `doc/design_notes.rst`, and the crossings in `doc/crossings.rst`.
 ![Transimpedance at the corners](doc/zt_corners.png)
 
 ![Tracking in traffic](doc/tracking.png)
+
+### The comparator trim
+
+The comparator now carries a sign and 6-bit trim of its own offset: a
+binary-weighted capacitance on its pair's drains, inside the chopper, so a
+positive code raises the chop-0 trip point. The logic searches the trim once
+in the dark with chop high and halves the result. It then walks the code,
+runs dark tests until cycle 62, and in traffic steps the trim whenever the
+two chop states disagree. The code moves in acquisition steps of 16 LSB that
+halve, and then by one LSB when 5 of 7 settled tests agree. The datasheet's
+"Background mode" section gives the sequence.
+
+The figures in the tables above come from run B and were taken before the
+trim. This revision has not been run whole through `.ci/run`. The runs made on
+it during the design were all at or within their rows:
+
+| Figure | Worst | Run |
+|---|---|---|
+| Offset in cycle 64, track high, 10 samples a corner | 0.96 mV (ss_hot) | `.ci/run` on a clean clone of this revision with a model still under design, stopped before its end |
+| Offset in cycle 16, track high | 3.88 mV | same run |
+| Comparator residual, 30 samples at ss_hot | 0.28 mV | `signoff sim signoff/artia.toml comparator_chop --corner ss_hot` |
+| Comparator decision at ss_cold, systematic offset | 4.49 ns, 0.05 mV | `signoff sim signoff/artia.toml comparator comparator_offset` |
+| Transimpedance bandwidth, loop margin, noise | 404.0 MHz, 64.2 deg, 142.7 nA | the stopped run above |
+| Logic bench failures and unknown outputs; flow setup and hold slack | 0 and 0; 2.49 ns and 0.171 ns | `signoff sim signoff/artia.toml logic flow` |
+
+The trim's step is about 0.25 mV at ss_cold to 0.43 mV at ss_hot, and its range
+at least 15.8 mV each way, from trip-point sweeps of the nominal comparator
+run outside the repository. The bench that measures it (`comparator_trim`),
+and the model of the trimmed loop are not yet in place, the long run on
+transistors (`make track-long`) has not been run, and `signoff/pending` lists
+them.
 
 ## Using it
 
