@@ -16,27 +16,45 @@ XRfilt_n inn filt_n vss sky130_fd_pr__res_high_po w=0.35 l=248 $ same as XRfilt_
 XCfilt_p filt_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=60 $ 3.63 pF, 30 um keeps it within the widest MIM plate
 XCfilt_n filt_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=60 $ same as XCfilt_p
 
+* Open one set of chop switches before the other closes
+* A toggle that closes the crossed switches while the straight ones still conduct shorts
+* the filtered nodes for a moment, in one direction of chop only, and the charge shared
+* lowers the filtered difference in chop 1 more than in chop 0, an offset that chopping
+* does not remove. Each NOR holds its switches open until the other set has opened.
+Xstraight_nor_na straight_on chop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static input, minimum
+Xstraight_nor_nb straight_on cross_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xstraight_nor_pa straight_stack chop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for the series pair
+Xstraight_nor_pb straight_on cross_on straight_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for the series pair
+Xcross_nor_na cross_on chop_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ same as Xstraight_nor_na
+Xcross_nor_nb cross_on straight_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xcross_nor_pa cross_stack chop_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as Xstraight_nor_pa
+Xcross_nor_pb cross_on straight_on cross_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as Xstraight_nor_pb
+Xstraight_inv_n straight_off straight_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ drives the minimum p halves
+Xstraight_inv_p straight_off straight_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for an even edge
+Xcross_inv_n cross_off cross_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ same as Xstraight_inv_n
+Xcross_inv_p cross_off cross_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as Xstraight_inv_p
+
 * Chop the outputs and the filtered nodes, crossed while chop is high
 * The pair's kick current crosses these switches while it decides, and their on-resistance
 * mismatch is an offset that chopping does not remove. The selector sits behind them, inside
 * the chop boundary, so that its own mismatch cancels. Low-threshold devices give the most
 * overdrive at the 0.6 V common mode, where the p halves barely conduct and are kept minimum.
-Xstraight_p_n swap_p chop_b inp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ a sigma of threshold moves the residual by 0.06 mV at ss_hot, 36 fF on each output in all
-Xstraight_p_p swap_p chop inp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-Xcross_p_n swap_n chop inp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ same as Xstraight_p_n
-Xcross_p_p swap_n chop_b inp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-Xstraight_n_n swap_n chop_b inn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ same as Xstraight_p_n
-Xstraight_n_p swap_n chop inn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-Xcross_n_n swap_p chop inn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ same as Xstraight_p_n
-Xcross_n_p swap_p chop_b inn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-Xfiltered_straight_p_n fswap_p chop_b filt_p vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as Xstraight_p_n, wider adds chop charge on the filter
-Xfiltered_straight_p_p fswap_p chop filt_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-Xfiltered_cross_p_n fswap_n chop filt_p vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ same as Xfiltered_straight_p_n
-Xfiltered_cross_p_p fswap_n chop_b filt_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-Xfiltered_straight_n_n fswap_n chop_b filt_n vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ same as Xfiltered_straight_p_n
-Xfiltered_straight_n_p fswap_n chop filt_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-Xfiltered_cross_n_n fswap_p chop filt_n vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ same as Xfiltered_straight_p_n
-Xfiltered_cross_n_p fswap_p chop_b filt_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xstraight_p_n swap_p straight_on inp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ a sigma of threshold moves the residual by 0.06 mV at ss_hot, 36 fF on each output in all
+Xstraight_p_p swap_p straight_off inp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xcross_p_n swap_n cross_on inp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ same as Xstraight_p_n
+Xcross_p_p swap_n cross_off inp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xstraight_n_n swap_n straight_on inn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ same as Xstraight_p_n
+Xstraight_n_p swap_n straight_off inn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xcross_n_n swap_p cross_on inn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ same as Xstraight_p_n
+Xcross_n_p swap_p cross_off inn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xfiltered_straight_p_n fswap_p straight_on filt_p vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ no load on the outputs here, so wider for less on-resistance mismatch
+Xfiltered_straight_p_p fswap_p straight_off filt_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xfiltered_cross_p_n fswap_n cross_on filt_p vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ same as Xfiltered_straight_p_n
+Xfiltered_cross_p_p fswap_n cross_off filt_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xfiltered_straight_n_n fswap_n straight_on filt_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ same as Xfiltered_straight_p_n
+Xfiltered_straight_n_p fswap_n straight_off filt_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+Xfiltered_cross_n_n fswap_p cross_on filt_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ same as Xfiltered_straight_p_n
+Xfiltered_cross_n_p fswap_p cross_off filt_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
 
 * Select the outputs (avg low) or the filtered nodes (avg high)
 Xdirect_p_n sel_p avg_b swap_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ in series with the chopper, sized for the decision time
@@ -118,9 +136,9 @@ Xout_p q hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=
 
 * Decode the trim code
 * raise follows a bit while tsign is high, lower while it is low. Every trim gate is driven
-* by an inverter whose input is high at a zero code whatever tsign is, so both drains see the
-* same drive. The inverters are sized to their load, so that the drive's lag on the drain
-* edge is the same fraction in every bit.
+* by an inverter whose input does not depend on tsign at a zero code, so both drains see the
+* same drive whatever tsign is. The inverters are sized to their load, so that the lag of a
+* gate behind the drain edge is the same fraction in every bit.
 Xtsign_inv_n tsign_b tsign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static input, minimum
 Xtsign_inv_p tsign_b tsign vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
 Xraise0_nand_na raise0_b t0 raise0_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ static, minimum
@@ -215,6 +233,9 @@ Xlower5_keep_n lower5_keep lower5 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 
 Xlower5_keep_p lower5_keep lower5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ same as Xlower5_inv_n
 
 * Trim the drains
+* Capacitance on the drains trims rather than current into them: its step spreads 1.6 times
+* over the corners, a current in proportion to the pair 2.1 times and a fixed one 3.6 times,
+* and small gates match where small current sources do not.
 * Each trim capacitor is a low-threshold gate over a channel tied to its drain, inverted over
 * the whole rise of the drain while its gate is high. Capacitance on drain_n slows it and
 * raises the trip. Bits 3 to 5 move half their weight onto one drain and half off the other,
@@ -222,53 +243,43 @@ Xlower5_keep_p lower5_keep lower5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 
 * to 2 are smaller than a gate, so each is the difference of a wide gate on one drain and a
 * 0.42 um gate on the other, and an idle gate of their mean on each drain keeps the sum
 * constant. L 0.3 gives twice the capacitance of L 0.15 for the same junction and overlap,
-* which load the drains in every state. The gates of a drain share one diffusion.
-Xtrim0_raise_n drain_n raise0 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.541 l=0.3 nf=1 as=0.0784 ad=0.0784 ps=0.831 pd=0.831 $ one step, 0.121 um over Xtrim0_raise_p
+* which load the drains in every state. The gates of a drain share one diffusion. Bit 5 is
+* two devices of the size of bit 4, because at ss and ff the kit shifts a threshold by the
+* device's total width, which would make one four-gate device heavier than two of bit 4.
+Xtrim0_raise_n drain_n raise0 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.535 l=0.3 nf=1 as=0.0776 ad=0.0776 ps=0.825 pd=0.825 $ one step, 0.115 um over Xtrim0_raise_p
 Xtrim0_raise_p drain_p raise0 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 nf=1 as=0.0609 ad=0.0609 ps=0.71 pd=0.71 $ minimum width
-Xtrim0_lower_p drain_p lower0 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.541 l=0.3 nf=1 as=0.0784 ad=0.0784 ps=0.831 pd=0.831 $ same as Xtrim0_raise_n
+Xtrim0_lower_p drain_p lower0 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.535 l=0.3 nf=1 as=0.0776 ad=0.0776 ps=0.825 pd=0.825 $ same as Xtrim0_raise_n
 Xtrim0_lower_n drain_n lower0 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 nf=1 as=0.0609 ad=0.0609 ps=0.71 pd=0.71 $ same as Xtrim0_raise_p
-Xtrim0_idle_n drain_n idle0 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.481 l=0.3 nf=1 as=0.0697 ad=0.0697 ps=0.771 pd=0.771 $ mean of 0.541 and 0.42
-Xtrim0_idle_p drain_p idle0 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.481 l=0.3 nf=1 as=0.0697 ad=0.0697 ps=0.771 pd=0.771 $ same as Xtrim0_idle_n
-Xtrim1_raise_n drain_n raise1 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.662 l=0.3 nf=1 as=0.096 ad=0.096 ps=0.952 pd=0.952 $ two steps over Xtrim1_raise_p
+Xtrim0_idle_n drain_n idle0 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.478 l=0.3 nf=1 as=0.0693 ad=0.0693 ps=0.768 pd=0.768 $ mean of 0.535 and 0.42
+Xtrim0_idle_p drain_p idle0 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.478 l=0.3 nf=1 as=0.0693 ad=0.0693 ps=0.768 pd=0.768 $ same as Xtrim0_idle_n
+Xtrim1_raise_n drain_n raise1 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.3 nf=1 as=0.0943 ad=0.0943 ps=0.94 pd=0.94 $ two steps over Xtrim1_raise_p
 Xtrim1_raise_p drain_p raise1 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 nf=1 as=0.0609 ad=0.0609 ps=0.71 pd=0.71 $ minimum width
-Xtrim1_lower_p drain_p lower1 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.662 l=0.3 nf=1 as=0.096 ad=0.096 ps=0.952 pd=0.952 $ same as Xtrim1_raise_n
+Xtrim1_lower_p drain_p lower1 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.3 nf=1 as=0.0943 ad=0.0943 ps=0.94 pd=0.94 $ same as Xtrim1_raise_n
 Xtrim1_lower_n drain_n lower1 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 nf=1 as=0.0609 ad=0.0609 ps=0.71 pd=0.71 $ same as Xtrim1_raise_p
-Xtrim1_idle_n drain_n idle1 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.541 l=0.3 nf=1 as=0.0784 ad=0.0784 ps=0.831 pd=0.831 $ mean of 0.662 and 0.42
-Xtrim1_idle_p drain_p idle1 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.541 l=0.3 nf=1 as=0.0784 ad=0.0784 ps=0.831 pd=0.831 $ same as Xtrim1_idle_n
-Xtrim2_raise_n drain_n raise2 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.904 l=0.3 nf=1 as=0.1311 ad=0.1311 ps=1.194 pd=1.194 $ four steps over Xtrim2_raise_p
+Xtrim1_idle_n drain_n idle1 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.535 l=0.3 nf=1 as=0.0776 ad=0.0776 ps=0.825 pd=0.825 $ mean of 0.65 and 0.42
+Xtrim1_idle_p drain_p idle1 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.535 l=0.3 nf=1 as=0.0776 ad=0.0776 ps=0.825 pd=0.825 $ same as Xtrim1_idle_n
+Xtrim2_raise_n drain_n raise2 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.3 nf=1 as=0.1276 ad=0.1276 ps=1.17 pd=1.17 $ four steps over Xtrim2_raise_p
 Xtrim2_raise_p drain_p raise2 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 nf=1 as=0.0609 ad=0.0609 ps=0.71 pd=0.71 $ minimum width
-Xtrim2_lower_p drain_p lower2 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.904 l=0.3 nf=1 as=0.1311 ad=0.1311 ps=1.194 pd=1.194 $ same as Xtrim2_raise_n
+Xtrim2_lower_p drain_p lower2 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.3 nf=1 as=0.1276 ad=0.1276 ps=1.17 pd=1.17 $ same as Xtrim2_raise_n
 Xtrim2_lower_n drain_n lower2 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 nf=1 as=0.0609 ad=0.0609 ps=0.71 pd=0.71 $ same as Xtrim2_raise_p
-Xtrim2_idle_n drain_n idle2 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.662 l=0.3 nf=1 as=0.096 ad=0.096 ps=0.952 pd=0.952 $ mean of 0.904 and 0.42
-Xtrim2_idle_p drain_p idle2 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.662 l=0.3 nf=1 as=0.096 ad=0.096 ps=0.952 pd=0.952 $ same as Xtrim2_idle_n
-Xtrim3_raise_n drain_n raise3 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ one gate, half of bit 3, sets the step
-Xtrim3_keep_n drain_n lower3_keep drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim3_lower_p drain_p lower3 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim3_keep_p drain_p raise3_keep drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim4_raise_n_a drain_n raise4 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim4_raise_n_b drain_n raise4 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim4_keep_n_a drain_n lower4_keep drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim4_keep_n_b drain_n lower4_keep drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim4_lower_p_a drain_p lower4 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim4_lower_p_b drain_p lower4 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim4_keep_p_a drain_p raise4_keep drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim4_keep_p_b drain_p raise4_keep drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim5_raise_n_a drain_n raise5 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim5_raise_n_b drain_n raise5 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim5_raise_n_c drain_n raise5 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim5_raise_n_d drain_n raise5 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim5_keep_n_a drain_n lower5_keep drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim5_keep_n_b drain_n lower5_keep drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim5_keep_n_c drain_n lower5_keep drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim5_keep_n_d drain_n lower5_keep drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim5_lower_p_a drain_p lower5 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim5_lower_p_b drain_p lower5 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim5_lower_p_c drain_p lower5 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim5_lower_p_d drain_p lower5 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim5_keep_p_a drain_p raise5_keep drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim5_keep_p_b drain_p raise5_keep drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim5_keep_p_c drain_p raise5_keep drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
-Xtrim5_keep_p_d drain_p raise5_keep drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.3 nf=1 as=0.0769 ad=0.0769 ps=0.82 pd=0.82 $ same as Xtrim3_raise_n
+Xtrim2_idle_n drain_n idle2 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.3 nf=1 as=0.0943 ad=0.0943 ps=0.94 pd=0.94 $ mean of 0.88 and 0.42
+Xtrim2_idle_p drain_p idle2 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.3 nf=1 as=0.0943 ad=0.0943 ps=0.94 pd=0.94 $ same as Xtrim2_idle_n
+Xtrim3_raise_n drain_n raise3 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.505 l=0.3 nf=1 as=0.0732 ad=0.0732 ps=0.795 pd=0.795 $ 0.23 mV a step at ss_cold, where 63 steps span 14.6 mV
+Xtrim3_keep_n drain_n lower3_keep drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.505 l=0.3 nf=1 as=0.0732 ad=0.0732 ps=0.795 pd=0.795 $ same as Xtrim3_raise_n
+Xtrim3_lower_p drain_p lower3 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.505 l=0.3 nf=1 as=0.0732 ad=0.0732 ps=0.795 pd=0.795 $ same as Xtrim3_raise_n
+Xtrim3_keep_p drain_p raise3_keep drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.505 l=0.3 nf=1 as=0.0732 ad=0.0732 ps=0.795 pd=0.795 $ same as Xtrim3_raise_n
+Xtrim4_raise_n drain_n raise4 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.3 nf=2 as=0.1464 ad=0.1464 ps=1.59 pd=1.59 $ two gates of Xtrim3_raise_n
+Xtrim4_keep_n drain_n lower4_keep drain_n vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.3 nf=2 as=0.1464 ad=0.1464 ps=1.59 pd=1.59 $ same as Xtrim4_raise_n
+Xtrim4_lower_p drain_p lower4 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.3 nf=2 as=0.1464 ad=0.1464 ps=1.59 pd=1.59 $ same as Xtrim4_raise_n
+Xtrim4_keep_p drain_p raise4_keep drain_p vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.3 nf=2 as=0.1464 ad=0.1464 ps=1.59 pd=1.59 $ same as Xtrim4_raise_n
+Xtrim5_raise_n_a drain_n raise5 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.3 nf=2 as=0.1464 ad=0.1464 ps=1.59 pd=1.59 $ two gates of Xtrim3_raise_n, bit 5 is two of bit 4
+Xtrim5_raise_n_b drain_n raise5 drain_n vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.3 nf=2 as=0.1464 ad=0.1464 ps=1.59 pd=1.59 $ two gates of Xtrim3_raise_n, bit 5 is two of bit 4
+Xtrim5_keep_n_a drain_n lower5_keep drain_n vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.3 nf=2 as=0.1464 ad=0.1464 ps=1.59 pd=1.59 $ same as Xtrim5_raise_n_a
+Xtrim5_keep_n_b drain_n lower5_keep drain_n vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.3 nf=2 as=0.1464 ad=0.1464 ps=1.59 pd=1.59 $ same as Xtrim5_raise_n_b
+Xtrim5_lower_p_a drain_p lower5 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.3 nf=2 as=0.1464 ad=0.1464 ps=1.59 pd=1.59 $ same as Xtrim5_raise_n_a
+Xtrim5_lower_p_b drain_p lower5 drain_p vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.3 nf=2 as=0.1464 ad=0.1464 ps=1.59 pd=1.59 $ same as Xtrim5_raise_n_b
+Xtrim5_keep_p_a drain_p raise5_keep drain_p vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.3 nf=2 as=0.1464 ad=0.1464 ps=1.59 pd=1.59 $ same as Xtrim5_raise_n_a
+Xtrim5_keep_p_b drain_p raise5_keep drain_p vss sky130_fd_pr__nfet_01v8_lvt w=1.01 l=0.3 nf=2 as=0.1464 ad=0.1464 ps=1.59 pd=1.59 $ same as Xtrim5_raise_n_b
 
 * Add wire estimates until the cell is drawn
 * Each net of a pair carries the same estimate as its twin, to keep the sides matched.
@@ -305,6 +316,12 @@ Cw_zero_stack zero_stack vss 0.3f
 Cw_hold hold vss 1f
 Cw_hold_b hold_b vss 1f
 Cw_q q vss 2f
+Cw_straight_on straight_on vss 2f
+Cw_cross_on cross_on vss 2f
+Cw_straight_off straight_off vss 1f
+Cw_cross_off cross_off vss 1f
+Cw_straight_stack straight_stack vss 0.3f
+Cw_cross_stack cross_stack vss 0.3f
 Cw_tsign tsign vss 1f
 Cw_tsign_b tsign_b vss 2f
 Cw_t0 t0 vss 1f

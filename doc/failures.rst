@@ -322,3 +322,78 @@ signoff/artia.toml track --corner tt`` during the design, eye 60.1 mV, no
 error). The row still holds, but the run does not show a step across the
 carry. A one level whose settled code lies between 31 and 32 has not been
 chosen yet.
+
+Tracking runs cut by their time-out
+-----------------------------------
+
+``.ci/run`` on the first revision with the comparator trim ended with
+SIGNOFF FAIL for ``signoff/artia.toml`` after about an hour. The trim's
+decode and capacitors made the whole-circuit runs slower (about 9 CPU
+minutes for a ``track`` run at tt), and with every core taken the ``track``
+runs passed the 15 minutes that the configuration allowed them. A rerun of
+``signoff run signoff/artia.toml`` on a clean clone of the same commit, on a
+loaded machine, showed the five ``track`` runs stopped at 15 minutes, about
+2.5 us into their 6.6 us. The ``track`` and ``model`` benches now have
+signoff's default of 30 minutes, three times their run on a free core.
+
+Chop toggle shorting the filtered nodes
+---------------------------------------
+
+The first trimmed comparator drove its chop switches straight from chop and
+its inverse, so in one direction of a toggle the crossed switches closed while
+the straight ones still conducted and shared charge between filt_p and
+filt_n. At the back-to-back test rate this left a filtered residual of
+0.37 mV at trim +63 and 0.35 mV at trim -63 on the nominal comparator at
+ss_hot (``comparator_chop`` with ``--at trim_code=63`` and ``-63``). Two
+cross-coupled NOR gates now open one set of switches before the other closes,
+and the same runs gave 0.04 and 0.03 mV. The same drive with the filtered
+switches at 6 um gave 0.032 mV, so the drive and not the wider switches made
+the difference.
+
+Timing read from the operating point
+------------------------------------
+
+``comparator_chop`` at trim -63 at ss_hot voided 8 of 30 samples with "no
+decision from 0.5 mV below to 0.5 mV above the trip". Its timing run read the
+first decision of the transient, which starts from the operating point, and
+at a trim end that decision's trip lies more than 0.5 mV from the later
+ones. The timing runs of ``comparator_chop`` and ``comparator`` now hold the
+lower level for two cycles and time the third decision, and all 30 samples
+then passed.
+
+Trim range thinned at ss_cold
+-----------------------------
+
+Resizing the trim capacitors for a smaller step at ss_hot took the range at
+ss_cold to 14.61 mV each way against its 14 mV row (``comparator_trim``, five
+samples at ss_cold, seed 1), where the first trim had about 15.8 mV in a
+nominal sweep. The row holds. About 4 % more capacitance difference in every
+bit would balance the range at ss_cold against the step at ss_hot.
+
+Model trim read with a short low phase
+--------------------------------------
+
+The model's first trip search clocked the comparator with 4 ns low. At
+ss_cold a decision this close to the trip outlasted that, and one copy read
+trim bits that missed their full scale by 2.4 mV and a step of -0.85 mV at the
+carry to 32. A low phase of 20 ns reads the same trips as the loop's 25 ns
+within 0.05 mV, and the bits then add. A 0.5 ns time step, tried to halve the
+cost, misread single bits by 0.4 mV at ss_hot, so the step stays at 0.1 ns.
+
+Model runs cut by their time-out
+--------------------------------
+
+With ten mismatch copies of the comparator in one deck, the model at tt was
+stopped by signoff at 20 minutes after 17.5 CPU minutes (``signoff sim
+signoff/artia.toml model --corner tt``), because reading in the kit's mismatch
+parameters grows faster than the copies (10 copies took 77 s to read, one copy
+2 s). Every copy now runs in a deck of its own, and a corner takes about 12
+CPU minutes.
+
+Model one edge behind the logic
+-------------------------------
+
+The model set the trim at edge 22 where the logic sets it at edge 21, so every
+later walk and dark-test edge of the emulation was one cycle late, and with
+the code at the clamp it restarted the settling wait where the logic restarts
+only the count. Both now follow rtl/offset_calibration.sv.

@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -14,22 +15,53 @@ SWEEP = "dec 40 1e5 1e10"
 SUPPLY_SWEEP = "dec 20 1e6 1e10"
 
 AMPLIFIER_SEEDS = range(1, 11)
-COMPARATOR_COPIES = 10
+TRIM_SEEDS = range(11, 16)
+TRIP_SEEDS = range(16, 41)
 SAMPLES = 1000
 SAMPLE_SEED = 2026
-WORKERS = 2
+WORKERS = 3
 
 RIPPLE_HZ = 200e6
 RIPPLE_PP = 50e-3
 
-# Comparator staircases, in half steps so that no level is exactly zero
-# A coarse staircase brackets each trip, and a fine one across the bracket resolves it to 0.1 mV.
-STAIR_FIRST_MV = -12.4
-STAIR_STEP_MV = 0.8
-STAIR_LEVELS = 32
-FINE_STEP_MV = 0.1
-FINE_LEVELS = 18
-CLOCK_PERIOD_NS = 8
+# Comparator trips, read by a successive approximation
+# Each mismatch copy runs alone in a deck of its own seed, because the kit's mismatch
+# parameters make the read-in grow faster than the copies (10 copies in one deck took 77 s to
+# read in at tt, one copy 2 s). Copies of TRIM_SEEDS read the trim's steps as well as the
+# trips at trim zero, those of TRIP_SEEDS only the trips, which set the spread that the
+# samples are drawn from. The input difference is the window's centre plus an integrator
+# that every decision after the first charges against the decision, in the clock's high phase,
+# by half the last move. The first decision, taken straight after the operating point, is
+# thrown away. A trip at trim zero is searched over 25.6 mV and one at a trim code over 6.4 mV
+# about the trip that its lower bits predict, both to 0.025 mV.
+# The clock stays low for 20 ns, near the loop's 25 ns, because a decision this close to the
+# trip can outlast a short low phase at ss_cold: with 4 ns low, one copy there read trim bits
+# that missed their full scale by 2.4 mV and a step of -0.85 mV at the carry to 32, where 20 and
+# 25 ns read the same trips within 0.05 mV and bits that add. The step stays at 0.1 ns, because
+# 0.5 ns halved the time but misread single bits by 0.4 mV at ss_hot.
+SAR_PERIOD_NS = 30
+SAR_FALL_NS = 2
+SAR_LOW_NS = 20
+SAR_STEP_NS = 0.1
+SAR_WINDOW_NS = SAR_FALL_NS + SAR_LOW_NS + 0.5
+SAR_WINDOW_WIDTH_NS = 1.4
+SAR_EDGE_NS = 0.1
+SAR_CAPACITANCE = 1e-12
+WIDE_HALF_MV = 12.8
+NARROW_HALF_MV = 3.2
+SAR_RESOLUTION_MV = 0.025
+
+# A trip read within this share of its window's half-width of the window's edge lies outside it
+WINDOW_EDGE = 0.05
+
+# Trim codes read on every copy, each bit alone and the full scale at either sign
+TRIM_BITS = track.TRIM_BITS
+TRIM_FULL_SCALE = track.TRIM_FULL_SCALE
+TRIM_CODES = tuple(2**bit for bit in range(TRIM_BITS)) + (TRIM_FULL_SCALE,)
+TRIM_PORTS = ("tsign",) + tuple(f"t{bit}" for bit in reversed(range(TRIM_BITS)))
+
+NO_TRIM_MV = 0.05
+ADD_STEPS = 2
 
 # Filter step, held long enough for a 1.2 us time constant to settle within 0.1 %
 FILTER_STEP_MV = 10
@@ -252,78 +284,131 @@ echo "output_offset = $&offset"
     return path
 
 
-def staircase(chop, fine):
-    """Control lines of one staircase pass, chop 0 reading q and chop 1 reading the inverted q."""
-    step_mv = FINE_STEP_MV if fine else STAIR_STEP_MV
-    levels = FINE_LEVELS if fine else STAIR_LEVELS
-    edge = "fall" if chop else "rise"
-    name = f"{'fine' if fine else 'coarse'}{chop}"
-    lines = [
-        f"* {'fine' if fine else 'coarse'} staircase with chop at {chop}",
-        f"tran 0.5n {CLOCK_PERIOD_NS * (levels + 1)}n",
-    ]
-    for copy in range(COMPARATOR_COPIES):
-        lines += [
-            f"meas tran {name}_{copy} when v(q{copy})=$&half {edge}=1 td={CLOCK_PERIOD_NS * 1.2}n",
-            f"let trip = v(base{copy})[0] + {step_mv * 1e-3} * floor(({name}_{copy} - {CLOCK_PERIOD_NS / 2}n)"
-            f" / {CLOCK_PERIOD_NS}n) - {step_mv / 2 * 1e-3}",
-        ]
-        if fine:
-            lines += ["let trip_mv = trip * 1e3", f'echo "trip{chop}_mv_{copy} = $&trip_mv"',
-                      f"alter @vbase{copy}[dc] = {STAIR_FIRST_MV * 1e-3}"]
-        else:
-            # start the fine staircase below the bracket that holds the trip
-            lines += [f"let fine_base = trip - {(FINE_LEVELS - 1) * FINE_STEP_MV / 2 * 1e-3}",
-                      f"alter @vbase{copy}[dc] = $&fine_base"]
-    lines.append(f"alter @vstair_step[dc] = {(STAIR_STEP_MV if fine else FINE_STEP_MV) * 1e-3}")
+def trim_sources(code):
+    """alter lines that set the trim inputs to a signed code."""
+    lines = [f"alter @vtsign[dc] = {'$&vhigh' if code > 0 else 0}"]
+    lines += [f"alter @vt{bit}[dc] = {'$&vhigh' if abs(code) >> bit & 1 else 0}" for bit in range(TRIM_BITS)]
     return lines
 
 
-def comparator_deck(corner):
-    """Trip points of comparator copies with chop at 0 and at 1, each copy with its own mismatch draw."""
-    copies = []
-    for copy in range(COMPARATOR_COPIES):
-        copies += [
-            f"Vbase{copy} base{copy} 0 {STAIR_FIRST_MV * 1e-3}",
-            f"Blevel{copy} level{copy} 0 V = v(base{copy}) + v(stair_step) * v(index)",
-            f"Binp{copy} inp_src{copy} 0 V = 0.65 + v(level{copy}) / 2",
-            f"Binn{copy} inn_src{copy} 0 V = 0.65 - v(level{copy}) / 2",
-            f"Rclk{copy} clk_src clk{copy} 1k",
-            f"Rinp{copy} inp_src{copy} inp{copy} 50",
-            f"Rinn{copy} inn_src{copy} inn{copy} 50",
-            f"Cinp{copy} inp{copy} 0 100f",
-            f"Cinn{copy} inn{copy} 0 100f",
-            f"X{copy} vdd 0 clk{copy} en chop 0 0 0 0 0 0 0 0 inp{copy} inn{copy} q{copy} comparator",
-        ]
-    passes = staircase(0, False) + staircase(0, True) + ["alter @vchop[dc] = $&vhigh"]
-    passes += staircase(1, False) + staircase(1, True)
-    saved = [f"v(q{copy}) v(base{copy})" for copy in range(COMPARATOR_COPIES)]
+def sar_decisions(half_mv):
+    """Decisions after the first that bring a window's first move, half its half-width, down to the resolution."""
+    return 1 + int(np.ceil(np.log2(half_mv / 2 / SAR_RESOLUTION_MV)))
+
+
+def trip_pass(label, chop, centre, half_mv):
+    """Control lines that read the trip as {label}_mv and its window's centre as {label}_centre_mv.
+
+    centre is the window's centre as an ngspice expression in volts. Chop 0 reads q and chop 1
+    the inverted q, so the trip is where the decision d turns 1.
+    """
+    decisions = sar_decisions(half_mv)
+    read_ns = SAR_PERIOD_NS * decisions + SAR_WINDOW_NS + SAR_WINDOW_WIDTH_NS + 2 * SAR_EDGE_NS + 0.3
+    return [
+        f"* {label}, chop {chop}, {decisions} decisions over +-{half_mv} mV",
+        f"alter @vsense[dc] = {-1 if chop else 1}",
+        f"alter @vfirst[dc] = {half_mv / 2 * 1e-3:.6g}",
+        f"let centre = {centre}",
+        "alter @vbase[dc] = $&centre",
+        "let centre_mv = centre * 1e3",
+        f'echo "{label}_centre_mv = $&centre_mv"',
+        f"tran {SAR_STEP_NS:g}n {read_ns + 0.2:g}n",
+        f"meas tran {label}_end find v(level) at={read_ns:g}n",
+        f"set {label} = $&{label}_end",
+        f"let trip_mv = {label}_end * 1e3",
+        f'echo "{label}_mv = $&trip_mv"',
+    ]
+
+
+def trim_label(code, chop=0):
+    return f"{'chop1' if chop else 'trim'}_{'p' if code > 0 else 'm'}{abs(code)}"
+
+
+def predicted_centre(code, chop=0):
+    """Window centre at a trim code, predicted from the trips read before it.
+
+    Trips are kept in control variables, because a vector made by let lives in the plot of
+    the last tran only. The chop-1 trip is taken about the mirror of the chop-0 trip.
+    """
+    sign = 1 if code > 0 else -1
+    zero = "($trip0)"
+    if chop:
+        return f"0 - (${trim_label(code)})"
+    if abs(code) == 1:
+        return zero
+    if abs(code) == TRIM_FULL_SCALE:
+        return zero + "".join(f" + (${trim_label(sign * 2**bit)}) - {zero}" for bit in range(TRIM_BITS))
+    return f"{zero} + 2 * ((${trim_label(sign * abs(code) // 2)}) - {zero})"
+
+
+def comparator_plan():
+    """Passes of a label, a chop state and a trim code, each predicted from those before it.
+
+    The trips at trim zero come first, then at either sign each bit, the full scale and the
+    chop-1 trip there.
+    """
+    passes = [("trip0", 0, 0), ("trip1", 1, 0)]
+    for sign in (1, -1):
+        passes += [(trim_label(sign * 2**bit), 0, sign * 2**bit) for bit in range(TRIM_BITS)]
+        passes += [(trim_label(sign * TRIM_FULL_SCALE), 0, sign * TRIM_FULL_SCALE),
+                   (trim_label(sign * TRIM_FULL_SCALE, 1), 1, sign * TRIM_FULL_SCALE)]
+    return passes
+
+
+def comparator_deck(corner, seed, trim=True):
+    """Trips of one mismatch copy of the comparator, over the whole plan or at trim zero only."""
+    passes = []
+    for label, chop, code in comparator_plan() if trim else comparator_plan()[:2]:
+        passes += trim_sources(code) + [f"alter @vchop[dc] = {'$&vhigh' if chop else 0}"]
+        if label in ("trip0", "trip1"):
+            passes += trip_pass(label, chop, "0", WIDE_HALF_MV)
+        else:
+            passes += trip_pass(label, chop, predicted_centre(code, chop), NARROW_HALF_MV)
+
+    trim_inputs = "\n".join(f"V{port} {port} 0 0" for port in TRIM_PORTS)
+    window_start = SAR_PERIOD_NS + SAR_WINDOW_NS
+    move = SAR_CAPACITANCE / (SAR_WINDOW_WIDTH_NS + SAR_EDGE_NS) * 1e9
     body = f"""
-* supply, enable and clock through the pin resistance, falling every {CLOCK_PERIOD_NS} ns
+* supply, enable and clock through the pin resistance, falling every {SAR_PERIOD_NS} ns
 Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
 Vchop chop 0 0
-Vclk clk_src 0 PULSE({{vdd}} 0 {CLOCK_PERIOD_NS / 2}n 0.2n 0.2n {CLOCK_PERIOD_NS / 2 - 0.2}n {CLOCK_PERIOD_NS}n)
+Vclk clk_src 0 PULSE({{vdd}} 0 {SAR_FALL_NS}n 0.2n 0.2n {SAR_LOW_NS - 0.2:g}n {SAR_PERIOD_NS}n)
+Rclk clk_src clk 1k
 .csparam vhigh={{vdd}}
-.csparam half={{vdd / 2}}
 
-* step each copy's input difference from its own base, 1.5 ns ahead of each clock fall
-Vstair_step stair_step 0 {STAIR_STEP_MV * 1e-3}
-Bindex index 0 V = max(0, floor((time - {CLOCK_PERIOD_NS / 2 - 1.5}n) / {CLOCK_PERIOD_NS}n))
+* trim code
+{trim_inputs}
 
-{chr(10).join(copies)}
+* successive approximation of the input difference
+Vsense sense 0 1
+Vfirst first 0 0
+Vwindow window 0 PULSE(0 1 {window_start}n {SAR_EDGE_NS}n {SAR_EDGE_NS}n {SAR_WINDOW_WIDTH_NS}n {SAR_PERIOD_NS}n)
+Bscale scale 0 V = pow(2, 1 - floor(time / {SAR_PERIOD_NS}n))
+Vbase base 0 0
+Cacc acc 0 {SAR_CAPACITANCE:g}
+Racc acc 0 1e12
+Bmove 0 acc I = {move:.6g} * v(first) * v(scale) * v(window) * v(sense) * (v(q) > vdd / 2 ? -1 : 1)
+Blevel level 0 V = v(base) + v(acc)
+
+* amplifier outputs about their common mode
+Binp inp_src 0 V = 0.65 + v(level) / 2
+Binn inn_src 0 V = 0.65 - v(level) / 2
+Rinp inp_src inp 50
+Rinn inn_src inn 50
+Cinp inp 0 100f
+Cinn inn 0 100f
+Xdut vdd 0 clk en chop 0 {' '.join(TRIM_PORTS)} inp inn q comparator
 {CONTROL_START}
-save {" ".join(saved)}
+save v(level)
 
-* read the level at which each copy's decision d first turns 1, with d = q under chop 0 and
-* d = !q under chop 1
-* A copy whose trip lies outside the staircase fails its measure, which voids the run.
+* read the trips
 {chr(10).join(passes)}
 .endc
 """
-    path = os.path.join(corner.folder, "comparator_mismatch.sp")
-    includes = [corner.mismatch_header(1), corner.netlist]
-    spice.write_deck(path, "model comparator mismatch", includes, body)
+    path = os.path.join(corner.folder, f"comparator_seed{seed}.sp")
+    includes = [corner.mismatch_header(seed), corner.netlist]
+    spice.write_deck(path, f"model comparator mismatch sample {seed}", includes, body)
     return path
 
 
@@ -369,8 +454,8 @@ echo "filter_settled_mv = $&settled_mv"
 
 # Model
 
-def read_nominal(corner):
-    log = spice.run(closed_loop_deck(corner), corner.folder)
+def read_nominal(corner, log):
+    """Closed-loop, noise, DAC and open-loop results of the nominal runs, and the output offset at code 0."""
     frequency, core = spice.read_response(os.path.join(corner.folder, "closed_loop.txt"))
     noise_table = spice.read_table(os.path.join(corner.folder, "input_noise.txt"), 2)
     if not np.allclose(noise_table[:, 0], frequency):
@@ -381,61 +466,155 @@ def read_nominal(corner):
         for sign in (0, 1)
     }
 
-    spice.run(open_loop_deck(corner), corner.folder)
     forward_frequency, forward = spice.read_response(os.path.join(corner.folder, "forward.txt"))
     feedback_frequency, feedback = spice.read_response(os.path.join(corner.folder, "feedback.txt"))
     if not (np.allclose(forward_frequency, frequency) and np.allclose(feedback_frequency, frequency)):
         raise spice.SimulationError("the open-loop sweeps do not match the closed-loop sweep")
-    return frequency, core, noise_table[:, 1], steps_mv, forward, feedback
+    return frequency, core, noise_table[:, 1], steps_mv, forward, feedback, zero * 1e3
 
 
-def read_amplifier_sample(corner, seed):
-    log = spice.run(amplifier_deck(corner, seed), corner.folder)
+def amplifier_from_log(corner, seed, log):
     offset_mv = spice.read_value(log, "output_offset") * 1e3
     frequency, supply = spice.read_response(os.path.join(corner.folder, f"supply_seed{seed}.txt"))
     return offset_mv, frequency, supply
 
 
-def read_drift(corner, seed):
-    """Output offset at the hot end less that at the cold end, in mV, for one mismatch seed."""
-    cold, hot = (spice.read_value(spice.run(offset_deck(corner, seed, temperature), corner.folder),
-                                  "output_offset") * 1e3 for temperature in DRIFT_TEMPERATURES)
-    return hot - cold
-
-
-def read_comparators(corner):
-    """Trips of each copy with chop at 0 and with chop at 1, in mV."""
-    try:
-        log = spice.run(comparator_deck(corner), corner.folder)
-    except spice.SimulationError as error:
-        raise spice.SimulationError(f"{error} (a trip outside the staircase, or a chop input that does "
-                                    "not swap the comparator's inputs, leaves a measure unmet)") from error
-    return trips_from_log(log)
-
-
-def trips_from_log(log):
-    return tuple(np.array([spice.read_value(log, f"trip{chop}_mv_{copy}") for copy in range(COMPARATOR_COPIES)])
-                 for chop in (0, 1))
-
-
-def check_filter_nodes(netlist):
-    """Stop unless the comparator holds the filter nodes that the time constant is read on."""
+def comparator_subcircuit(netlist):
+    """Body of the comparator subcircuit, its .subckt line and continuations left out."""
     with open(netlist) as handle:
         text = handle.read()
     found = re.search(r"(?ims)^\.subckt\s+comparator\s(.*?)^\.ends", text)
     if not found:
         raise spice.SimulationError(f"{netlist} holds no comparator subcircuit")
-    missing = [node for node in ("filt_p", "filt_n")
-               if not re.search(rf"(?im)(?<![\w.]){node}(?![\w.])", found.group(1))]
+    lines = found.group(1).splitlines()[1:]
+    while lines and lines[0].lstrip().startswith("+"):
+        lines.pop(0)
+    return "\n".join(lines)
+
+
+def uses(body, node):
+    return re.search(rf"(?im)(?<![\w.]){re.escape(node)}(?![\w.])", body) is not None
+
+
+def check_filter_nodes(netlist):
+    """Stop unless the comparator holds the filter nodes that the time constant is read on."""
+    body = comparator_subcircuit(netlist)
+    missing = [node for node in ("filt_p", "filt_n") if not uses(body, node)]
     if missing:
         raise spice.SimulationError(f"the comparator has no node {' or '.join(missing)}, so its filter's "
                                     "time constant cannot be read")
 
 
-def read_filter(corner):
-    """Time constant of the comparator's filter, in seconds."""
-    check_filter_nodes(corner.netlist)
-    return tau_from_log(spice.run(filter_deck(corner), corner.folder))
+def check_trim_inputs(netlist):
+    """Stop unless the comparator's devices use every trim input."""
+    unused = [port for port in TRIM_PORTS if not uses(comparator_subcircuit(netlist), port)]
+    if unused:
+        raise spice.SimulationError(f"the comparator does not use its trim inputs {', '.join(unused)}, so the "
+                                    "trim's steps cannot be read")
+
+
+def trip_value(log, label):
+    """A copy's trip under a label, in mV, checked to lie inside its window."""
+    half_mv = WIDE_HALF_MV if label in ("trip0", "trip1") else NARROW_HALF_MV
+    trip = spice.read_value(log, f"{label}_mv")
+    centre = spice.read_value(log, f"{label}_centre_mv")
+    if abs(trip - centre) > (1 - WINDOW_EDGE) * half_mv:
+        raise spice.SimulationError(f"the {label} trip reads {trip:.4g} mV at the edge of its window, "
+                                    f"{centre:.4g} +- {half_mv} mV, so it lies outside (a chop input that "
+                                    "does not swap the inputs, or a trim far off the steps of its lower "
+                                    "bits, can leave it there)")
+    return trip
+
+
+def copy_values(logs, label):
+    """Every copy's trip under a label, in mV."""
+    values = []
+    for copy, log in enumerate(logs):
+        try:
+            values.append(trip_value(log, label))
+        except spice.SimulationError as error:
+            raise spice.SimulationError(f"copy {copy}: {error}") from error
+    return np.array(values)
+
+
+def trips_from_logs(logs):
+    """Trips of each copy with chop at 0 and with chop at 1, at trim zero, in mV."""
+    return copy_values(logs, "trip0"), copy_values(logs, "trip1")
+
+
+def trim_table(weights):
+    """Move of the chop-0 trip at every trim code from -63 to 63, from the weights of each bit at each sign."""
+    table = np.zeros((weights.shape[0], 2 * TRIM_FULL_SCALE + 1))
+    for code in range(-TRIM_FULL_SCALE, TRIM_FULL_SCALE + 1):
+        bits = [bit for bit in range(TRIM_BITS) if abs(code) >> bit & 1]
+        table[:, code + TRIM_FULL_SCALE] = weights[:, int(code > 0), bits].sum(axis=1)
+    return table
+
+
+def trim_from_logs(logs):
+    """Each copy's trip moves at every trim code, its residual's moves, and the figures of the trim.
+
+    The chop-0 trip is read at each bit alone and at full scale, at either sign. The moves of
+    the other codes are the sums of their bits, which the full scale checks. The residual's
+    move is read at full scale and taken in proportion to the code.
+    """
+    zero, chopped_zero = trips_from_logs(logs)
+
+    # weights of each bit at each sign, index 0 the negative codes
+    weights = np.zeros((len(logs), 2, TRIM_BITS))
+    ends, residual_ends = np.zeros((len(logs), 2)), np.zeros((len(logs), 2))
+    for positive in (1, 0):
+        sign = 1 if positive else -1
+        for bit in range(TRIM_BITS):
+            weights[:, positive, bit] = copy_values(logs, trim_label(sign * 2**bit)) - zero
+        full = copy_values(logs, trim_label(sign * TRIM_FULL_SCALE))
+        ends[:, positive] = full - zero
+        chopped_full = copy_values(logs, trim_label(sign * TRIM_FULL_SCALE, 1))
+        residual_ends[:, positive] = (full + chopped_full - zero - chopped_zero) / 2
+
+    # check that the trim moves the trip, up for a positive code
+    table = trim_table(weights)
+    largest = np.max(np.abs(table))
+    if largest < NO_TRIM_MV:
+        raise spice.SimulationError(f"the trim moves the chop-0 trip by at most {largest:.3g} mV, so the "
+                                    "comparator reads no trim")
+    steps = np.diff(table, axis=1)
+    if np.all(steps < 0):
+        raise spice.SimulationError("a positive trim code lowers the chop-0 trip, against the sign that the "
+                                    "loop needs")
+
+    # report a step that goes the wrong way, and emulate the loop on it
+    # Monotonicity is the comparator_trim bench's row. Here a step read 0.15 mV the wrong way at
+    # a carry is kept as read, because the loop only ever steps the trim one code at a time.
+    for copy, index in zip(*np.nonzero(steps <= 0)):
+        code = index - TRIM_FULL_SCALE
+        print(f"model: copy {copy} moves its chop-0 trip by {steps[copy, index]:.3g} mV from trim code {code} "
+              f"to {code + 1}", flush=True)
+
+    # check that the bits add up to the full scale
+    # Two steps are allowed, because the reads spread by about 0.1 mV and the trim's bits do not
+    # add exactly (0.22 to 0.28 mV at tt). A misread decision is far larger (2.4 mV, 14 steps,
+    # with a 4 ns low phase at ss_cold).
+    added = np.stack([table[:, 0], table[:, -1]], axis=1)
+    mean_step = np.abs(added) / TRIM_FULL_SCALE
+    error = np.abs(ends - added)
+    if np.any(error > ADD_STEPS * mean_step):
+        copy, positive = np.unravel_index(np.argmax(error / mean_step), error.shape)
+        raise spice.SimulationError(f"copy {copy}'s trip at trim code {'+' if positive else '-'}{TRIM_FULL_SCALE} "
+                                    f"lies {error[copy, positive]:.3g} mV from the sum of its bits, more than "
+                                    f"{ADD_STEPS} steps, so the bits do not add")
+
+    codes = np.arange(-TRIM_FULL_SCALE, TRIM_FULL_SCALE + 1)
+    residual_table = np.where(codes > 0, residual_ends[:, 1:2], residual_ends[:, 0:1]) * np.abs(codes) / TRIM_FULL_SCALE
+    figures = {
+        "trim_step_min_mv": float(np.min(steps)),
+        "trim_nonmonotonic_copies": int(np.sum(np.any(steps <= 0, axis=1))),
+        "trim_step_max_mv": float(np.max(steps)),
+        "trim_range_min_mv": float(np.min(np.abs(ends))),
+        "trim_add_error_mv": float(np.max(error)),
+        "trim_residual_shift_mv": float(np.max(np.abs(residual_ends))),
+    }
+    return table, residual_table, figures
 
 
 def tau_from_log(log):
@@ -449,17 +628,49 @@ def tau_from_log(log):
     return tau
 
 
+def report_costs(parts):
+    """Print the wall and CPU seconds that each group of decks took."""
+    for part, decks in parts.items():
+        names = [os.path.splitext(os.path.basename(deck))[0] for deck in decks]
+        wall = sum(spice.COSTS[name][0] for name in names)
+        cpu = sum(spice.COSTS[name][1] for name in names)
+        longest = max(spice.COSTS[name][0] for name in names)
+        print(f"model: {part}: {len(names)} runs, {wall:.0f} s of run time, {cpu:.0f} s of CPU, "
+              f"longest {longest:.0f} s", flush=True)
+
+
 def main():
     corner = Corner(os.environ)
     print(f"model: corner {corner.name}, working in {corner.folder}", flush=True)
+    check_filter_nodes(corner.netlist)
+    check_trim_inputs(corner.netlist)
 
-    # simulate the blocks at this corner
-    frequency, core, input_density, steps_mv, forward, feedback = read_nominal(corner)
-    tau = read_filter(corner)
+    # write every deck first, because decks of one seed share a header file
+    comparator_decks = [comparator_deck(corner, seed) for seed in TRIM_SEEDS]
+    comparator_decks += [comparator_deck(corner, seed, trim=False) for seed in TRIP_SEEDS]
+    nominal_decks = [closed_loop_deck(corner), open_loop_deck(corner), filter_deck(corner)]
+    amplifier_decks = [amplifier_deck(corner, seed) for seed in AMPLIFIER_SEEDS]
+    offset_decks = [offset_deck(corner, seed, temperature)
+                    for seed in AMPLIFIER_SEEDS for temperature in DRIFT_TEMPERATURES]
+
+    # simulate the blocks at this corner, the long comparator decks first
+    decks = comparator_decks + nominal_decks + amplifier_decks + offset_decks
     with ThreadPoolExecutor(WORKERS) as pool:
-        samples = list(pool.map(lambda seed: read_amplifier_sample(corner, seed), AMPLIFIER_SEEDS))
-        drifts_mv = np.array(list(pool.map(lambda seed: read_drift(corner, seed), AMPLIFIER_SEEDS)))
-    trips_mv, chopped_trips_mv = read_comparators(corner)
+        logs = list(pool.map(lambda deck: spice.run(deck, corner.folder), decks))
+    comparator_logs = logs[:len(comparator_decks)]
+    closed_log, _, filter_log = logs[len(comparator_decks):len(comparator_decks) + 3]
+    amplifier_logs = logs[len(comparator_decks) + 3:len(comparator_decks) + 3 + len(amplifier_decks)]
+    offset_logs = logs[len(comparator_decks) + 3 + len(amplifier_decks):]
+    report_costs({"comparator trims": comparator_decks[:len(TRIM_SEEDS)],
+                  "comparator trips": comparator_decks[len(TRIM_SEEDS):], "nominal runs": nominal_decks,
+                  "amplifier samples": amplifier_decks, "drift runs": offset_decks})
+    trips_mv, chopped_trips_mv = trips_from_logs(comparator_logs)
+    trim_shifts, residual_shifts, trim_figures = trim_from_logs(comparator_logs[:len(TRIM_SEEDS)])
+    frequency, core, input_density, steps_mv, forward, feedback, zero_mv = read_nominal(corner, closed_log)
+    tau = tau_from_log(filter_log)
+    samples = [amplifier_from_log(corner, seed, log) for seed, log in zip(AMPLIFIER_SEEDS, amplifier_logs)]
+    offsets_at = np.array([spice.read_value(log, "output_offset") * 1e3 for log in offset_logs])
+    drifts_mv = offsets_at[1::2] - offsets_at[0::2]
 
     # form the closed loop and compare its bandwidth with the core's own
     model = transfer.closed_loop(frequency, forward, feedback)
@@ -491,16 +702,21 @@ def main():
     drift_mean, drift_sigma = np.mean(drifts_mv), np.std(drifts_mv, ddof=1)
     drawn_drifts = search.draw(drift_mean, drift_sigma, SAMPLES, SAMPLE_SEED + 3)
 
-    # emulate the refinement and the tracking loop
-    print("model: emulating the refinement and the tracking loop", flush=True)
-    tracking = track.emulate(drawn_offsets, drawn_trips, drawn_chopped_trips, drawn_drifts, steps_mv,
-                             frequency, model, output_sigma * 1e3, tau, SAMPLE_SEED + 4)
+    # emulate the dark calibration and the tracking loop, each sample on the trim of one copy in turn
+    print("model: emulating the dark calibration and the tracking loop", flush=True)
+    started = time.process_time()
+    copies = np.arange(SAMPLES) % len(TRIM_SEEDS)
+    tracking = track.emulate(drawn_offsets, drawn_trips, drawn_chopped_trips, trim_shifts[copies],
+                             residual_shifts[copies], drawn_drifts, steps_mv, frequency, model,
+                             output_sigma * 1e3, tau, SAMPLE_SEED + 4)
+    print(f"model: emulation: {time.process_time() - started:.0f} s of CPU", flush=True)
 
     np.savez(os.path.join(corner.folder, "model.npz"), frequency=frequency, core=core, model=model,
              input_density=input_density, supply_frequency=supply_frequency,
              supply=samples[int(np.argmax(ripple_gains))][2], offsets_mv=offsets_mv, trips_mv=trips_mv,
              ripple_gain=ripple_gain, output_sigma=output_sigma, chopped_trips_mv=chopped_trips_mv,
-             drifts_mv=drifts_mv, filter_tau=tau)
+             drifts_mv=drifts_mv, filter_tau=tau, dac_steps_mv=np.array([steps_mv[0], steps_mv[1]]),
+             nominal_offset_mv=zero_mv, trim_shifts_mv=trim_shifts, residual_shifts_mv=residual_shifts)
 
     print("model: every figure below comes from the model, fed by this corner's block runs", flush=True)
     figures = {
@@ -518,6 +734,7 @@ def main():
         **statistics,
         "comparator_residual_mean_mv": residual_mean,
         "comparator_residual_sigma_mv": residual_sigma,
+        **trim_figures,
         "filter_tau_us": tau * 1e6,
         "amplifier_drift_mean_mv": drift_mean,
         "amplifier_drift_sigma_mv": drift_sigma,

@@ -3,10 +3,9 @@
 import os
 import re
 import subprocess
+import time
 
 import numpy as np
-
-NGSPICE_MINUTES = 10
 
 # Log lines that void a run
 # gmin and source stepping notes are left out, because ngspice goes on to the
@@ -14,6 +13,10 @@ NGSPICE_MINUTES = 10
 FAILURE_SIGNS = (
     "error:", "no convergence", "timestep too small", "doanalyses", "aborted", "is not available",
 )
+
+
+# Wall and CPU seconds of every deck run in this process
+COSTS = {}
 
 
 class SimulationError(Exception):
@@ -29,27 +32,27 @@ def write_deck(path, title, includes, body):
 
 
 def run(deck, folder):
-    """Run one deck in batch mode and return its log text."""
+    """Run one deck in batch mode and return its log text.
+
+    The deck's wall and CPU seconds are kept in COSTS under its name.
+    """
     name = os.path.splitext(os.path.basename(deck))[0]
     log = os.path.join(folder, f"{name}.log")
     print(f"model: running {name}", flush=True)
+    started = time.monotonic()
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", os.path.abspath(deck)],
-            cwd=folder,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            timeout=NGSPICE_MINUTES * 60,
-        )
+        with open(log, "w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", os.path.abspath(deck)], cwd=folder,
+                                       stdout=handle, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name} ran past {NGSPICE_MINUTES} minutes") from error
-    with open(log, "w") as handle:
-        handle.write(result.stdout)
-    check_log(result.stdout, name, result.returncode)
-    return result.stdout
+    COSTS[name] = (time.monotonic() - started, usage.ru_utime + usage.ru_stime)
+    with open(log) as handle:
+        text = handle.read()
+    check_log(text, name, process.returncode)
+    return text
 
 
 def check_log(text, name, returncode=0):

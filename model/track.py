@@ -1,4 +1,4 @@
-# Refinement and tracking loop, emulated decision by decision
+# Calibration and tracking loop, emulated decision by decision
 
 import copy
 
@@ -9,20 +9,34 @@ from model import eye, search
 
 # Logic constants
 FULL_SCALE = search.FULL_SCALE
+TRIM_BITS = 6
+TRIM_FULL_SCALE = 2**TRIM_BITS - 1
 VOTE = 3
-MAX_WALK = 16
+VOTED_TRIM_BITS = 2
+MAX_WALK = 8
+TEST_CYCLES = 2 * VOTE
 SETTLE_CYCLES = 48
-TEST_CYCLES = SETTLE_CYCLES + 2 * VOTE
-ACQ_MAX = 8
+ACQ_STRIDE = 16
+COUNT_NEEDED = 5
+COUNT_WINDOW = 7
+
+# Edges of the dark sequence, counted from the reset release
+# The search is done at edge 10 and the trim is set at edge 21, after its 11 decisions. The
+# walk and the dark tests move the code in 3-cycle votes up to edge 62, so that the code and
+# the trim hold over cycle 63, where the calibration bench reads the offset.
+SEARCH_START = 3
+SEARCH_END = 10
+TRIM_SET = 21
+DARK_LAST_EDGE = 62
+AVG_EDGE = 64
 
 # Clock of the traffic bench
 # The period is off the 2.5 ns data grid, so the decisions walk through every phase of the bit.
 CLOCK_PERIOD = 50.125e-9
-TEST_TIME = TEST_CYCLES * CLOCK_PERIOD
 
 # Scenarios
-TRAFFIC_TESTS = 200
-STEADY_TESTS = 100
+TRAFFIC_TIME = 400e-6
+STEADY_TIME = 200e-6
 DARK_CURRENT = 2e-6
 DARK_RAMP = 100e-6
 DRIFT_TIME = 1e-3
@@ -35,8 +49,8 @@ def signed_shifts(steps_mv):
                      for code in range(-FULL_SCALE, FULL_SCALE + 1)])
 
 
-def clamp(codes):
-    return np.clip(codes, -FULL_SCALE, FULL_SCALE)
+def clamp(codes, full_scale=FULL_SCALE):
+    return np.clip(codes, -full_scale, full_scale)
 
 
 def lag(mean, start, end, elapsed, tau):
@@ -84,21 +98,38 @@ class Traffic:
 
 
 class Chip:
-    """Every sample's offsets and trips, its code, and the mean on the comparator's filter."""
+    """Every sample's offsets, trips and trim, its code and trim, and the mean on its filter.
 
-    def __init__(self, offsets_mv, trips_chop0_mv, trips_chop1_mv, shifts_mv, noise_mv, tau, rng):
+    trim_shifts holds each sample's move of the chop-0 trip at every trim code from -63 to 63
+    (index code + 63), and residual_shifts the move of its chopped residual. The chop-1 trip
+    moves the other way, by the trim's shift less twice the residual's.
+    """
+
+    def __init__(self, offsets_mv, trips_chop0_mv, trips_chop1_mv, trim_shifts_mv, residual_shifts_mv,
+                 shifts_mv, noise_mv, tau, rng, history=False):
         self.offsets = np.asarray(offsets_mv, dtype=float)
+        self.count = len(self.offsets)
         self.trips = (np.asarray(trips_chop0_mv, dtype=float), np.asarray(trips_chop1_mv, dtype=float))
+        self.trim_shifts = np.broadcast_to(np.asarray(trim_shifts_mv, dtype=float),
+                                           (self.count, 2 * TRIM_FULL_SCALE + 1))
+        self.residual_shifts = np.broadcast_to(np.asarray(residual_shifts_mv, dtype=float),
+                                               (self.count, 2 * TRIM_FULL_SCALE + 1))
+        self.rows = np.arange(self.count)
         self.shifts = shifts_mv
         self.noise = noise_mv
         self.tau = tau
         self.rng = rng
-        self.count = len(self.offsets)
+        self.cycle = 0
+        self.history = [] if history else None
         self.clamped = np.zeros(self.count, dtype=bool)
-        self.code = np.zeros(self.count, dtype=int)
+        self.trim_clamped = np.zeros(self.count, dtype=bool)
+        self.trim_used = np.zeros(self.count, dtype=int)
+        self._code = np.zeros(self.count, dtype=int)
+        self._trim = np.zeros(self.count, dtype=int)
 
         # Assume the filter has settled on the dark output at code zero before the release.
         self.mean = self.output()
+        self.record()
 
     @property
     def code(self):
@@ -108,77 +139,140 @@ class Chip:
     def code(self, value):
         self._code = clamp(np.asarray(value, dtype=int))
         self.clamped |= np.abs(self._code) == FULL_SCALE
+        self.record()
+
+    @property
+    def trim(self):
+        return self._trim
+
+    @trim.setter
+    def trim(self, value):
+        self._trim = clamp(np.asarray(value, dtype=int), TRIM_FULL_SCALE)
+        self.trim_clamped |= np.abs(self._trim) == TRIM_FULL_SCALE
+        self.trim_used = np.maximum(self.trim_used, np.abs(self._trim))
+        self.record()
+
+    def record(self):
+        if self.history is None:
+            return
+        if self.history and np.array_equal(self.history[-1][1], self._code) \
+                and np.array_equal(self.history[-1][2], self._trim):
+            return
+        self.history.append((self.cycle, self._code.copy(), self._trim.copy()))
 
     def output(self):
         """Differential output in the dark at the present code, in mV."""
         return self.offsets + self.shifts[self.code + FULL_SCALE]
 
-    def decide(self, level_mv, chop):
+    def threshold(self, chop, trim=None):
+        """Level at which the decision of this chop state turns 1, at a trim code."""
+        index = (self.trim if trim is None else trim) + TRIM_FULL_SCALE
+        shift = self.trim_shifts[self.rows, index]
+        if chop == 0:
+            return self.trips[0] + shift
+        return self.trips[1] - shift + 2 * self.residual_shifts[self.rows, index]
+
+    def decide(self, level_mv, chop, trim=None):
         """Decisions d, 1 when the level lies above this chop state's threshold.
 
         Every decision carries the output noise of the direct path, which overstates the
         noise that the filtered path sees.
         """
         noise = self.rng.normal(0.0, self.noise, self.count)
-        return level_mv + noise > self.trips[chop]
+        return level_mv + noise > self.threshold(chop, trim)
 
-    def vote(self, chop):
+    def vote(self, chop, trim=None):
         """Majority of a vote's direct-path decisions at the present code."""
-        return majority([self.decide(self.output(), chop) for _ in range(VOTE)])
+        return majority([self.decide(self.output(), chop, trim) for _ in range(VOTE)])
 
-    def hold(self, cycles, which=None):
+    def hold(self, cycles):
         """Let the filter follow the dark output at the present code for some cycles."""
         target = self.output()
-        settled = lag(self.mean, target, target, cycles * CLOCK_PERIOD, self.tau)
-        self.mean = settled if which is None else np.where(which, settled, self.mean)
+        self.mean = lag(self.mean, target, target, cycles * CLOCK_PERIOD, self.tau)
+        self.cycle += cycles
 
 
-# Search and refinement, dark, direct path
+# Dark sequence, direct path
 
 def run_search(chip):
-    """Search with one noisy decision a bit, leaving its code c0 on the chip, and return the sign."""
+    """Search with one noisy decision a bit and chop at 0, leaving its code on the chip."""
+    chip.hold(SEARCH_START)
     sign = chip.decide(chip.output(), 0)
     direction = np.where(sign, 1, -1)
     magnitude = np.zeros(chip.count, dtype=int)
     for bit in reversed(range(search.BITS)):
+        chip.hold(1)
         trial = magnitude | 1 << bit
         chip.code = direction * trial
-        chip.hold(1)
         keep = chip.decide(chip.output(), 0) == sign
         magnitude = np.where(keep, trial, magnitude)
-    chip.code = direction * magnitude
-    return sign
-
-
-def refine(chip, sign):
-    """Walk with chop at 1 until the vote flips, then hold the midpoint of both thresholds.
-
-    Returns the comparator's offset in whole LSB, which tracking owes from a zone edge.
-    """
-    start = chip.code.copy()
-    start_sign = np.where(sign, 1, -1)
-
-    # vote at the search's code for the walk's direction
-    first = chip.vote(1)
-    chip.hold(VOTE)
-    direction = np.where(first, 1, -1)
-    walking = chip.code != direction * FULL_SCALE
-
-    # step one LSB a vote until the vote flips, the walk ends or the clamp stops it
-    for count in range(1, MAX_WALK + 1):
-        if not walking.any():
-            break
-        chip.code = np.where(walking, chip.code + direction, chip.code)
-        flipped = chip.vote(1) != first
-        chip.hold(VOTE, walking)
-        blocked = chip.code == direction * FULL_SCALE
-        walking &= ~(flipped | blocked | (count == MAX_WALK))
-    end = chip.code.copy()
-
-    # apply the midpoint one cycle after the last vote
     chip.hold(1)
-    chip.code = round_half_away(start + end + (start_sign - direction) // 2)
-    return np.abs(2 * end - direction - 2 * start - start_sign) // 4
+    chip.code = direction * magnitude
+
+
+def search_trim(chip):
+    """Search the trim with chop at 1 at the search's code, set half of it, and return the result."""
+    level = chip.output()
+    zero = np.zeros(chip.count, dtype=int)
+    positive = ~chip.decide(level, 1, zero)
+    direction = np.where(positive, 1, -1)
+    magnitude = zero.copy()
+    for bit in reversed(range(TRIM_BITS)):
+        trial = magnitude | 1 << bit
+        decisions = VOTE if bit < VOTED_TRIM_BITS else 1
+        above = majority([chip.decide(level, 1, direction * trial) for _ in range(decisions)])
+        magnitude = np.where(~above == positive, trial, magnitude)
+    chip.hold(TRIM_SET - chip.cycle)
+    result = direction * magnitude
+    chip.trim = round_half_away(result)
+    return result
+
+
+def walk_and_test(chip):
+    """Walk the code with chop-0 votes, then run dark tests, one 3-cycle vote a slot.
+
+    Each slot's vote ends at the edge where the code or the trim moves. No test starts that
+    would end after the last edge of the dark sequence.
+    """
+    walk, first_half, second_half, idle = range(4)
+    state = np.full(chip.count, walk)
+    steps = np.zeros(chip.count, dtype=int)
+    held_chop0 = np.zeros(chip.count, dtype=bool)
+    for slot in range((DARK_LAST_EDGE - TRIM_SET) // VOTE):
+        vote0, vote1 = chip.vote(0), chip.vote(1)
+        chip.hold(VOTE)
+
+        # take the walk's direction from its first vote, and end it on a flip, the clamp or its last step
+        if slot == 0:
+            first = vote0
+        direction = np.where(first, 1, -1)
+        walking = state == walk
+        stopping = walking & ((vote0 != first) | (chip.code == direction * FULL_SCALE))
+        stepping = walking & ~stopping
+        steps += stepping
+        ends = stopping | (stepping & (steps == MAX_WALK))
+
+        # act at the end of a test's chop-1 vote
+        acting = state == second_half
+        agree = held_chop0 == vote1
+        code_move = np.where(stepping, direction, np.where(acting & agree, np.where(vote1, 1, -1), 0))
+        trim_move = np.where(acting & ~agree, np.where(held_chop0, 1, -1), 0)
+        held_chop0 = np.where(state == first_half, vote0, held_chop0)
+
+        # start a test only if it ends within the dark sequence
+        next_test = first_half if chip.cycle + TEST_CYCLES <= DARK_LAST_EDGE else idle
+        state = np.select([ends | acting, stepping, state == first_half], [next_test, walk, second_half], state)
+        chip.code = chip.code + code_move
+        chip.trim = chip.trim + trim_move
+    chip.hold(AVG_EDGE - chip.cycle)
+    return steps
+
+
+def calibrate_dark(chip):
+    """Search, trim search, walk and dark tests, and the trim search's result and walk's steps."""
+    run_search(chip)
+    result = search_trim(chip)
+    return result, walk_and_test(chip)
 
 
 # Tracking, filtered path
@@ -186,100 +280,114 @@ def refine(chip, sign):
 class Loop:
     """Registers of the tracking loop, one entry a sample.
 
-    A loop starts as the refinement leaves it, acquiring at the widest stride, or acquired at
-    stride 1 as a load leaves it.
+    A loop starts acquiring at the widest stride, as the dark sequence leaves it, or acquired
+    at stride 1, as a load leaves it. The settling wait runs from last_change, the edge of the
+    last code change or of the switch to the filtered path.
     """
 
-    def __init__(self, offset_lsb, acquired=False):
-        count = len(offset_lsb)
-        self.offset_lsb = offset_lsb
-        self.stride = np.full(count, 1 if acquired else ACQ_MAX, dtype=int)
-        self.acquired = np.full(count, acquired, dtype=bool)
+    def __init__(self, last_change, acquired=False):
+        count = len(last_change)
+        self.last_change = np.array(last_change, dtype=int)
+        self.stride = np.full(count, 1 if acquired else ACQ_STRIDE, dtype=int)
         self.moved = np.zeros(count, dtype=bool)
         self.moved_up = np.zeros(count, dtype=bool)
-        self.before_move = np.zeros(count, dtype=int)
-        self.undone = np.zeros(count, dtype=bool)
-        self.undone_up = np.zeros(count, dtype=bool)
-        self.owed = np.zeros(count, dtype=int)
-        self.owed_up = np.zeros(count, dtype=bool)
-        self.pending = np.zeros(count, dtype=bool)
-        self.pending_up = np.zeros(count, dtype=bool)
+        self.ups = np.zeros(count, dtype=int)
+        self.downs = np.zeros(count, dtype=int)
+        self.tests = np.zeros(count, dtype=int)
 
-    def act(self, chip, above_chop0, above_chop1):
-        """Move, wait for a confirmation, pay an owed LSB, undo, park on the zone edge, or hold."""
-        code = chip.code
-        outside = above_chop0 == above_chop1
-        zone = ~outside
-        up = above_chop1
+    def act(self, chip, above_chop0, above_chop1, start):
+        """Step the trim, move the code by the stride or on a count, from a test begun at cycle start."""
+        agree = above_chop0 == above_chop1
+        up = above_chop0 & above_chop1
+        down = agree & ~up
+        direction = np.where(up, 1, -1)
 
-        # hold a lone outside result while centred until the next test confirms it
-        confirmed = self.pending & (self.pending_up == up)
-        lone = outside & self.acquired & ~self.moved & (self.owed == 0) & ~confirmed
-        moving = outside & ~lone
+        # step the trim on every disagreement
+        trim = np.where(agree, chip.trim, chip.trim + np.where(above_chop0, 1, -1))
 
-        # halve the stride at a reversal
-        reversal = moving & self.moved & (self.moved_up != up)
+        # count only the tests that start once the filter has settled on the last code
+        counted = start - self.last_change >= SETTLE_CYCLES
+        acquiring = counted & (self.stride > 1)
+        tallying = counted & (self.stride == 1)
+
+        # acquire: halve at a reversal and ahead of the clamp, and stop on a disagreement
+        # A move that lands on full scale even at stride 1 is left to the count, because a test
+        # just after a large move reads the filter's lag.
+        jumping = acquiring & agree
+        reversal = jumping & self.moved & (self.moved_up != up)
         stride = np.where(reversal, np.maximum(self.stride // 2, 1), self.stride)
+        for _ in range(ACQ_STRIDE.bit_length()):
+            beyond = jumping & (stride > 1) & (np.abs(chip.code + direction * stride) >= FULL_SCALE)
+            stride = np.where(beyond, stride // 2, stride)
+        lands = jumping & (np.abs(chip.code + direction * stride) >= FULL_SCALE)
+        jumping &= ~lands
+        stride = np.where((acquiring & ~agree) | lands, 1, stride)
 
-        # sort the zone results
-        paying = zone & (self.owed > 0)
-        undoing = zone & ~paying & self.moved & (self.stride > 1)
-        parking = zone & ~paying & self.moved & (self.stride == 1)
-        parking_undone = zone & ~paying & ~self.moved & self.undone
+        # tally the acquired loop's tests, and move one LSB on a count
+        ups = self.ups + (tallying & up)
+        downs = self.downs + (tallying & down)
+        tests = self.tests + tallying
+        step_up = tallying & (ups >= COUNT_NEEDED)
+        step_down = tallying & (downs >= COUNT_NEEDED)
+        moving = jumping | step_up | step_down
+        restart = moving | (tallying & (tests >= COUNT_WINDOW))
 
         # update the registers from their old values
-        new_code = np.where(moving, code + np.where(up, stride, -stride), code)
-        new_code = np.where(paying, code + np.where(self.owed_up, 1, -1), new_code)
-        new_code = np.where(undoing, self.before_move, new_code)
-        self.before_move = np.where(moving, code, self.before_move)
-        self.stride = np.select([moving, undoing, parking_undone], [stride, self.stride // 2, 1], self.stride)
-        self.acquired = self.acquired | parking | parking_undone
-        self.owed = np.select([moving, paying, parking | parking_undone],
-                              [0, self.owed - 1, self.offset_lsb], self.owed)
-        self.owed_up = np.select([parking, parking_undone], [self.moved_up, self.undone_up], self.owed_up)
-        self.undone_up = np.where(undoing, self.moved_up, self.undone_up)
-        self.undone = np.where(undoing, True, self.undone & ~(moving | paying | parking_undone))
-        self.pending_up = np.where(lone, up, self.pending_up)
-        self.pending = lone
-        self.moved_up = np.where(moving, up, self.moved_up)
-        self.moved = moving
-        chip.code = new_code
+        move = np.where(jumping, direction * stride, np.where(step_up, 1, np.where(step_down, -1, 0)))
+        self.stride = stride
+        self.moved |= jumping
+        self.moved_up = np.where(jumping, up, self.moved_up)
+        self.ups = np.where(restart, 0, ups)
+        self.downs = np.where(restart, 0, downs)
+        self.tests = np.where(restart, 0, tests)
+        # a count that asks to move past full scale restarts the tally but not the wait
+        stuck = (step_up & (chip.code == FULL_SCALE)) | (step_down & (chip.code == -FULL_SCALE))
+        self.last_change = np.where(moving & ~stuck, start + TEST_CYCLES, self.last_change)
+        chip.cycle = start + TEST_CYCLES
+        chip.code = chip.code + move
+        chip.trim = trim
 
 
-def run_tests(chip, loop, traffic, phase, start, tests, extra):
-    """Run tests of the loop from time `start`, with extra(time) in mV on the output.
+def run_tests(chip, loop, traffic, phase, start, tests, extra, traffic_start=AVG_EDGE):
+    """Run back-to-back tests of the loop from cycle start, with extra(time) in mV on the output.
 
-    Returns the codes in force during each test and the start time of each test.
+    The traffic is on from cycle traffic_start. Returns the codes and trims in force during
+    each test and the cycle at which each test starts.
     """
-    instants = np.arange(2 * VOTE) + SETTLE_CYCLES + 0.5
     codes = np.empty((tests, chip.count), dtype=int)
-    begins = start + np.arange(tests) * TEST_TIME
+    trims = np.empty((tests, chip.count), dtype=int)
+    begins = start + np.arange(tests) * TEST_CYCLES
+    on_from = traffic_start * CLOCK_PERIOD
     for index, begin in enumerate(begins):
         codes[index] = chip.code
-        steady = chip.output() + traffic.mean_mv
+        trims[index] = chip.trim
+        output = chip.output()
 
         # follow the filter to each decision in the clock's low phase, and on to the test's end
-        times = np.append(begin + instants * CLOCK_PERIOD, begin + TEST_TIME)
-        previous, mean = begin, chip.mean
+        times = np.append((begin + np.arange(TEST_CYCLES) + 0.5) * CLOCK_PERIOD, (begin + TEST_CYCLES) * CLOCK_PERIOD)
+        previous, mean = begin * CLOCK_PERIOD, chip.mean
         levels = []
         for time in times:
+            traffic_on = previous >= on_from
+            steady = output + (traffic.mean_mv if traffic_on else 0.0)
             mean = lag(mean, steady + extra(previous), steady + extra(time), time - previous, chip.tau)
-            levels.append(mean + traffic.ripple(time + phase))
+            levels.append(mean + (traffic.ripple(time - on_from + phase) if traffic_on else 0.0))
             previous = time
         chip.mean = mean
 
         # vote with chop 0, then with chop 1, and act
         above_chop0 = majority([chip.decide(level, 0) for level in levels[:VOTE]])
-        above_chop1 = majority([chip.decide(level, 1) for level in levels[VOTE:2 * VOTE]])
-        loop.act(chip, above_chop0, above_chop1)
-    return codes, begins
+        above_chop1 = majority([chip.decide(level, 1) for level in levels[VOTE:TEST_CYCLES]])
+        loop.act(chip, above_chop0, above_chop1, begin)
+    return codes, trims, begins
 
 
 def centres(chip, traffic, codes, begins, extra):
     """Eye centre in traffic at each test's code, at the start and the end of the test, in mV."""
     base = chip.offsets + chip.shifts[codes + FULL_SCALE] + traffic.centre_mv
-    at_start = base + np.array([np.broadcast_to(extra(begin), chip.count) for begin in begins])
-    at_end = base + np.array([np.broadcast_to(extra(begin + TEST_TIME), chip.count) for begin in begins])
+    at_start = base + np.array([np.broadcast_to(extra(begin * CLOCK_PERIOD), chip.count) for begin in begins])
+    at_end = base + np.array([np.broadcast_to(extra((begin + TEST_CYCLES) * CLOCK_PERIOD), chip.count)
+                              for begin in begins])
     return np.maximum(np.abs(at_start), np.abs(at_end))
 
 
@@ -288,13 +396,15 @@ def settled_codes(codes):
     return np.array([np.bincount(column + FULL_SCALE).argmax() - FULL_SCALE for column in codes.T])
 
 
-def acquisition_time(codes, begins, settled):
-    """Time from the first test to the first code within one LSB of the settled code.
+def acquisition_cycles(codes, begins, settled, start):
+    """Cycles from start to the first test from which the code stays within one LSB of the settled code.
 
-    Later excursions are the loop's wander, which is reported on its own.
+    A sample still more than one LSB away in the last test is given the whole run.
     """
-    first = np.argmax(np.abs(codes - settled) <= 1, axis=0)
-    return begins[first] - begins[0]
+    far = np.abs(codes - settled) > 1
+    last_far = np.where(far.any(axis=0), len(codes) - 1 - np.argmax(far[::-1], axis=0), -1)
+    ends = np.append(begins, begins[-1] + TEST_CYCLES)
+    return ends[last_far + 1] - start
 
 
 def no_extra(time):
@@ -310,50 +420,56 @@ def imbalance_mv_per_pct(frequency, transfer, tau):
     return abs(moved) / abs(balanced.ones_density - complement.ones_density) / 100
 
 
-def emulate(offsets_mv, trips_chop0_mv, trips_chop1_mv, drifts_mv, steps_mv, frequency, transfer,
-            noise_mv, tau, seed):
-    """Search, refinement and tracking of every sample, and the figures that they give."""
+def test_count(duration):
+    return int(np.ceil(duration / (TEST_CYCLES * CLOCK_PERIOD)))
+
+
+def emulate(offsets_mv, trips_chop0_mv, trips_chop1_mv, trim_shifts_mv, residual_shifts_mv, drifts_mv, steps_mv,
+            frequency, transfer, noise_mv, tau, seed):
+    """Dark calibration and tracking of every sample, and the figures that they give."""
     rng = np.random.default_rng(seed)
-    shifts = signed_shifts(steps_mv)
-    chip = Chip(offsets_mv, trips_chop0_mv, trips_chop1_mv, shifts, noise_mv, tau, rng)
+    chip = Chip(offsets_mv, trips_chop0_mv, trips_chop1_mv, trim_shifts_mv, residual_shifts_mv,
+                signed_shifts(steps_mv), noise_mv, tau, rng)
     traffic = Traffic(frequency, transfer, prbs7(127), tau)
     zt_dc = float(np.real(transfer[0]))
 
-    # search and refine in the dark
-    sign = run_search(chip)
-    search_code = chip.code.copy()
-    loop = Loop(refine(chip, sign))
+    # calibrate in the dark up to the rise of avg
+    trim_result, walk_steps = calibrate_dark(chip)
     refined = chip.output()
 
     # track PRBS7 traffic from the dark code, each sample at its own data phase
+    loop = Loop(np.full(chip.count, AVG_EDGE))
     phase = rng.uniform(0.0, traffic.period, chip.count)
-    codes, begins = run_tests(chip, loop, traffic, phase, 0.0, TRAFFIC_TESTS, no_extra)
-    steady = codes[-STEADY_TESTS:]
+    tests = test_count(TRAFFIC_TIME)
+    codes, trims, begins = run_tests(chip, loop, traffic, phase, AVG_EDGE, tests, no_extra)
+    steady = codes[-test_count(STEADY_TIME):]
     settled = settled_codes(steady)
-    acquire = acquisition_time(codes, begins, settled)
-    centre = centres(chip, traffic, steady, begins[-STEADY_TESTS:], no_extra)
-    end = begins[-1] + TEST_TIME
+    acquire = acquisition_cycles(codes, begins, settled, AVG_EDGE) * CLOCK_PERIOD
+    centre = centres(chip, traffic, steady, begins[-len(steady):], no_extra)
+    end = AVG_EDGE + tests * TEST_CYCLES
+    end_time = end * CLOCK_PERIOD
 
     # ramp a dark current, and separately drift the amplifier's offset, from the settled loop
     def dark(time):
-        return zt_dc * DARK_CURRENT * np.clip((time - end) / DARK_RAMP, 0.0, 1.0) * 1e3
+        return zt_dc * DARK_CURRENT * np.clip((time - end_time) / DARK_RAMP, 0.0, 1.0) * 1e3
 
     def drift(time):
-        return np.asarray(drifts_mv) * np.clip((time - end) / DRIFT_TIME, 0.0, 1.0)
+        return np.asarray(drifts_mv) * np.clip((time - end_time) / DRIFT_TIME, 0.0, 1.0)
 
     worst = {}
     for name, extra, duration in (("dark", dark, DARK_RAMP), ("drift", drift, DRIFT_TIME)):
         scenario_chip, scenario_loop = copy.deepcopy((chip, loop))
-        tests = int(np.ceil((duration + AFTER_RAMP) / TEST_TIME))
-        scenario_codes, scenario_begins = run_tests(scenario_chip, scenario_loop, traffic, phase, end,
-                                                    tests, extra)
+        scenario_codes, _, scenario_begins = run_tests(scenario_chip, scenario_loop, traffic, phase, end,
+                                                       test_count(duration + AFTER_RAMP), extra)
         worst[name] = float(np.max(centres(scenario_chip, traffic, scenario_codes, scenario_begins, extra)))
         chip.clamped |= scenario_chip.clamped
+        chip.trim_clamped |= scenario_chip.trim_clamped
+        chip.trim_used = np.maximum(chip.trim_used, scenario_chip.trim_used)
 
-    # count the range for a 2 uA dark current in units of the DAC current that cancels the traffic
+    # count the range that the amplifier's offset, the traffic and a 2 uA dark current need
     cancel_sign = 0 if traffic.mean_mv < 0 else 1
-    unit = 2 * abs(sum(steps_mv[cancel_sign])) / FULL_SCALE * 1e-3 / abs(zt_dc)
-    range_codes = np.abs(search_code) + 2 * (traffic.mean_current + DARK_CURRENT) / unit
+    lsb = abs(sum(steps_mv[cancel_sign])) / FULL_SCALE
+    range_codes = np.abs(chip.offsets + traffic.mean_mv + zt_dc * DARK_CURRENT * 1e3) / lsb
 
     return {
         "refine_worst_mv": float(np.max(np.abs(refined))),
@@ -365,4 +481,31 @@ def emulate(offsets_mv, trips_chop0_mv, trips_chop1_mv, drifts_mv, steps_mv, fre
         "track_drift_centre_mv": worst["drift"],
         "imbalance_centre_mv_per_pct": imbalance_mv_per_pct(frequency, transfer, tau),
         "range_codes_worst": float(np.max(range_codes)),
+        "walk_steps_worst": int(np.max(walk_steps)),
+        "trim_search_worst": int(np.max(np.abs(trim_result))),
+        "trim_used_worst": int(np.max(chip.trim_used)),
+        "trim_clamp_samples": int(np.sum(chip.trim_clamped | (np.abs(trim_result) == TRIM_FULL_SCALE))),
+        "trim_wander_codes": int(np.max(np.ptp(trims[-len(steady):], axis=0))),
     }
+
+
+def emulate_sample(offset_mv, trip_chop0_mv, trip_chop1_mv, trim_shifts_mv, residual_shifts_mv, steps_mv,
+                   frequency, transfer, noise_mv, tau, duration, seed, phase=0.0, traffic_start=AVG_EDGE):
+    """Code and trim of one sample against time from the reset release, for a plot beside a long run.
+
+    The traffic starts at cycle traffic_start (at least the rise of avg) and the run lasts
+    duration seconds from the reset release. Returns the times in seconds at which the code or
+    the trim changes, with the code and trim from each.
+    """
+    if traffic_start < AVG_EDGE:
+        raise ValueError(f"the traffic must start at cycle {AVG_EDGE} or later")
+    chip = Chip([offset_mv], [trip_chop0_mv], [trip_chop1_mv], [trim_shifts_mv], [residual_shifts_mv],
+                signed_shifts(steps_mv), noise_mv, tau, np.random.default_rng(seed), history=True)
+    traffic = Traffic(frequency, transfer, prbs7(127), tau)
+    calibrate_dark(chip)
+    loop = Loop([AVG_EDGE])
+    tests = max(0, int((duration / CLOCK_PERIOD - AVG_EDGE) // TEST_CYCLES))
+    run_tests(chip, loop, traffic, np.array([phase]), AVG_EDGE, tests, no_extra, traffic_start)
+    cycles = np.array([cycle for cycle, _, _ in chip.history])
+    return (cycles * CLOCK_PERIOD, np.array([int(code[0]) for _, code, _ in chip.history]),
+            np.array([int(trim[0]) for _, _, trim in chip.history]))
