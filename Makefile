@@ -55,7 +55,8 @@ flow:
 	bash benches/flow.sh
 
 # Track on transistors from the dark search until the loop settles, outside CI
-# About an hour of one core at tt. The code and trim changes are kept for the datasheet.
+# About 100 CPU minutes at tt. The code and trim changes, the model's emulation of the
+# nominal sample and their plot are kept for the datasheet.
 LONG_PATTERN := build/benches/prbs7_long.spice
 LONG_RUN := build/track_long
 
@@ -63,9 +64,15 @@ $(LONG_PATTERN): benches/prbs.py
 	mkdir -p $(dir $@)
 	$(PYTHON) benches/prbs.py --unit --start 4e-6 --repeats 114 $@
 
+LONG_MODEL := build/track_long_model
+
 track-long: cosim layout $(LONG_PATTERN)
 	signoff sim benches/track_long.toml track_long --corner tt --out $(LONG_RUN) | tee $(LONG_RUN).log
 	cp $(LONG_RUN)/spec/track_long/tt/track_long_changes.csv doc/track_long_changes.csv
+	signoff sim signoff/artia.toml model --corner tt --out $(LONG_MODEL)
+	$(PYTHON) -m model.nominal $(LONG_MODEL)/spec/model/tt/model.npz doc/track_long_model.csv
+	$(PYTHON) doc/plot_track_long.py doc/track_long_changes.csv doc/track_long_model.csv doc/track_long.png \
+	  --footer "make track-long at commit $$(git rev-parse --short HEAD)"
 
 # Run the model at typical
 model: cosim layout

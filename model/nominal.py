@@ -59,6 +59,7 @@ def main():
 
     # write the changes from the reset release on
     with open(args.output, "w") as handle:
+        handle.write("# Written by model/nominal.py in make track-long; rerun it rather than editing this file.\n")
         handle.write("time_us,code,trim\n")
         for time, code, trim in zip(times, codes, trims):
             handle.write(f"{time * 1e6 + args.release_us:.4f},{code},{trim}\n")

@@ -155,8 +155,14 @@ halve, and then by one LSB when 5 of 7 settled tests agree. The datasheet's
 "Background mode" section gives the sequence.
 
 The figures in the tables above come from run B and were taken before the
-trim. This revision has not been run whole through `.ci/run`. The runs made on
-it during the design were all at or within their rows:
+trim. `.ci/run` on a clean clone of commit 3c03d74 (run C, 100 min on 8 cores
+shared with other runs) ended SIGNOFF PASS for `signoff/artia_schematic.toml`
+and `signoff/tia_core.toml`, and for `signoff/artia.toml` failed only three
+rows, all now on `signoff/pending`: model_refine (2.08 mV at ss_hot),
+model_clamp (one sample of 1000 at ff_cold) and comparator_trim_dnl (0.64 LSB
+at ss_cold, sample 3), with all six faults caught. Later commits change
+`signoff/pending`, documents, the long run's make target and its plot script.
+The runs made during the design were all at or within their rows:
 
 | Figure | Worst | Run |
 |---|---|---|
