@@ -287,14 +287,17 @@ column.
        drains, inside the chopper. One dark search of the trim with chop
        high, halved, and in traffic every disagreement steps the trim.
      - ``calibration`` row calibration_fine; the logic bench's dark and
-       drifting-offset cases; the model's figures are pending
+       drifting-offset cases; the model's rows model_track_centre,
+       model_dark_ramp, model_drift and model_wander, met at four corners in
+       run C (``.ci/run`` on a clean clone of 3c03d74)
    * - 30
      - The tracking bench shows that the mode keeps the eye, not that the
        loop tracks.
      - serious
      - load restores the trim with the code, and ``make track-long`` runs
        the whole circuit from the dark search until the loop settles.
-     - ``track``; the long run is not yet run (``signoff/pending``)
+     - ``track``; ``make track-long`` stopped at 34.4 us with a time step
+       too small, so the long run is not recorded (``signoff/pending``)
    * - 31
      - With the zone closed, a single noisy test would move the code.
      - serious
@@ -320,11 +323,14 @@ column.
      - serious
      - load restores the trim so that ``track`` starts converged; a cost
        table script (``doc/bench_cost.py``) reads a run folder.
-     - not yet timed on a clean clone (``signoff/pending``)
+     - run C took 100 min on 8 cores shared with other runs, over the
+       bound (``signoff/pending``)
    * - 35
      - The chopped residual sat on its 0.5 mV row at ss_hot.
      - minor
      - The comparator's front end was rearranged so that the chopper sits
        on the outputs and the filtered nodes, with the selector behind it,
        inside the chop boundary.
-     - ``comparator_chop`` at ss_hot, 30 samples: 0.28 mV
+     - ``comparator_chop`` at ss_hot, 30 samples: 0.28 mV during the
+       design; rows comparator_chop, comparator_chop_trim_up and
+       comparator_chop_trim_down, met in run C

@@ -397,3 +397,18 @@ The model set the trim at edge 22 where the logic sets it at edge 21, so every
 later walk and dark-test edge of the emulation was one cycle late, and with
 the code at the clamp it restarted the settling wait where the logic restarts
 only the count. Both now follow rtl/offset_calibration.sv.
+
+Trim nonlinearity in CI's draw
+------------------------------
+
+``comparator_trim`` met its nonlinearity row with at most 0.26 LSB in the
+design draw (five samples a corner, seed 1), but run C (``.ci/run`` on a clean
+clone of 3c03d74) drew sample 3 at ss_cold with 0.64 LSB against 0.5. The
+carry at fault has not been found, and the row stands on ``signoff/pending``.
+
+Long run stopped by the time step
+---------------------------------
+
+``make track-long`` on the circuit of 3c03d74 stopped at 34.4 us of 40 us
+with ngspice's "timestep too small" on the supply branch, so the long run has
+no record yet. Its cause has not been found.

@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 def read_changes(path):
     """Times in us, codes and trims of a changes file, held to the next change."""
     try:
-        table = np.loadtxt(path, delimiter=",", comments="#", skiprows=0, dtype=str, ndmin=2)
+        table = np.loadtxt(path, delimiter=",", comments="#", dtype=str, ndmin=2)
     except OSError as problem:
         raise ValueError(f"{path} cannot be read: {problem}") from problem
     if table.shape[0] < 2 or list(table[0]) != ["time_us", "code", "trim"]:

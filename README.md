@@ -161,7 +161,8 @@ and `signoff/tia_core.toml`, and for `signoff/artia.toml` failed only three
 rows, all now on `signoff/pending`: model_refine (2.08 mV at ss_hot),
 model_clamp (one sample of 1000 at ff_cold) and comparator_trim_dnl (0.64 LSB
 at ss_cold, sample 3), with all six faults caught. Later commits change
-`signoff/pending`, documents, the long run's make target and its plot script.
+`signoff/pending`, documents, the long run's make target, its plot script and
+its test, and the header line that `model/nominal.py` writes.
 The runs made during the design were all at or within their rows:
 
 | Figure | Worst | Run |
