@@ -5,6 +5,9 @@ artia offset calibration after reset
 * search and refinement, on the 20 MHz clock
 .param clock_period=50e-9 track_on=1 load_on=0 preset_sign=0 preset_code=0 preset_trim_sign=0 preset_trim=0
 
+* Skip the evaluation of devices whose terminals have not moved
+.options bypass=1
+
 .control
 set num_threads=1
 save outp outn q clk cmp_en done sign d5 d4 d3 d2 d1 d0 chop avg xartia.vbp vdd

@@ -276,14 +276,15 @@ let filtered_chop1 = (low_chop1 + high_chop1) / 2
 
 * Time the decision for 0.5 mV about the direct chop 0 trip
 * The first decision is skipped, because it starts from the operating point and at a trim
-* end its trip sits over 0.5 mV from the others. Chop is held low.
+* end its trip sits over 0.5 mV from the others. Chop is held low. No row reads this time, so
+* a 200 ps step limit is enough for the check.
 echo "timing the decision"
 alter @vavg[dc] = 0
 alter @vchop[pwl] = [ 0 0 1 0 ]
 let below = direct_chop0 - 0.5e-3
 let above = direct_chop0 + 0.5e-3
 alter @vdiff[pwl] = [ 0 $&below 99n $&below 100n $&above 149n $&above 150n $&below ]
-tran 10p 200n 0 20p
+tran 10p 200n 0 200p
 meas tran clk_fall_s when v(clk)=$&half fall=3
 meas tran q_rise_s when v(q)=$&half rise=1 td=110n
 meas tran q_low_v find v(q) at=115n

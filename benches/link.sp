@@ -6,10 +6,14 @@ artia PRBS7 link after calibration
 * search only, on the 20 MHz clock
 .param clock_period=50e-9 track_on=0 load_on=0 preset_sign=0 preset_code=0 preset_trim_sign=0 preset_trim=0
 
+* Skip the evaluation of devices whose terminals have not moved
+.options bypass=1
+
 .control
 set num_threads=1
 save outp outn done vdd i(vdd)
-tran 0.05n 1940n
+* Write the wave on a 50 ps grid, and let the step grow to 250 ps between edges
+tran 0.05n 1940n 0 0.25n
 
 * calibration must have finished
 meas tran supply_v find v(vdd) at=1000n

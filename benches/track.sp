@@ -14,10 +14,14 @@ artia tracking in PRBS7 traffic from a loaded code
 * photodiode current, 0 to 50 uA
 Gpd inn inp pattern 0 {one_current}
 
+* Skip the evaluation of devices whose terminals have not moved
+.options bypass=1
+
 .control
 set num_threads=1
 save outp outn vdd i(vdd) sign d5 d4 d3 d2 d1 d0 done chop avg cmp_en
-tran 0.1n 6620n
+* Write the wave on a 100 ps grid, and let the step grow to 250 ps between edges
+tran 0.1n 6620n 0 0.25n
 
 * code loaded and the loop on the filtered path
 meas tran supply_v find v(vdd) at=1000n

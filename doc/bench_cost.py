@@ -10,13 +10,20 @@ class CostError(Exception):
 
 
 def run_seconds(folder):
-    """Seconds from a run's deck or command to its last log line, from the files' times."""
-    log = os.path.join(folder, "run.log")
-    if not os.path.isfile(log):
-        raise CostError(f"{folder} holds no run.log")
-    starts = [os.path.join(folder, name) for name in ("run.sp", "run.log.cmd") if os.path.isfile(os.path.join(folder, name))]
+    """Seconds from a run's deck or command to its last log line, from the files' times.
+
+    A deck's run writes run.log, and a command's run (the model, the flow, the logic) writes
+    command.log.
+    """
+    logs = [os.path.join(folder, name) for name in ("run.log", "command.log")
+            if os.path.isfile(os.path.join(folder, name))]
+    if not logs:
+        raise CostError(f"{folder} holds neither run.log nor command.log")
+    log = logs[0]
+    starts = [os.path.join(folder, name) for name in ("run.sp", "run.log.cmd", "command.log.cmd")
+              if os.path.isfile(os.path.join(folder, name))]
     if not starts:
-        raise CostError(f"{folder} holds neither run.sp nor run.log.cmd")
+        raise CostError(f"{folder} holds none of run.sp, run.log.cmd and command.log.cmd")
     seconds = os.path.getmtime(log) - min(os.path.getmtime(path) for path in starts)
     if seconds < 0:
         raise CostError(f"{folder}: its log is older than its deck")

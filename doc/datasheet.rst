@@ -580,9 +580,10 @@ only when 5 of 7 counted tests agree in direction, which keeps a single noisy
 test from moving it. Code and trim clamp at plus and minus 63 and never wrap.
 
 With load high the logic skips the dark sequence, takes the code and the trim
-from preset at the first edge after reset release, and raises done. With
-track low the code is then held and the trim stays at zero, and with track
-high tracking starts from them with one-LSB steps.
+from preset at the third rising edge after reset release, the first after the
+reset synchroniser, and raises done. With track low the code is then held and
+the trim stays at zero, and with track high tracking starts from them with
+one-LSB steps.
 
 Reset is for the dark only. A reset during traffic reruns the search and the
 dark sequence on live data, and the code they leave is wrong until tracking

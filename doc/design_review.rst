@@ -321,10 +321,11 @@ column.
    * - 34
      - CI over its bound.
      - serious
-     - load restores the trim so that ``track`` starts converged; a cost
-       table script (``doc/bench_cost.py``) reads a run folder.
-     - run C took 100 min on 8 cores shared with other runs, over the
-       bound (``signoff/pending``)
+     - load restores the trim so that ``track`` starts converged; link and
+       track let the step grow between edges, and the whole-circuit decks
+       bypass idle devices (``doc/failures.rst``).
+     - run E took 3 h 24 min on 8 slower cores, over the bound, with
+       comparator_chop 656 of its 1605 summed minutes (``signoff/pending``)
    * - 35
      - The chopped residual sat on its 0.5 mV row at ss_hot.
      - minor
@@ -334,3 +335,9 @@ column.
      - ``comparator_chop`` at ss_hot, 30 samples: 0.28 mV during the
        design; rows comparator_chop, comparator_chop_trim_up and
        comparator_chop_trim_down, met in run C
+   * - 36
+     - Documents put the load at the first edge and described track mode
+       before the trim.
+     - minor
+     - Third edge, the trim in the load, and the datasheet's sequence.
+     - logic bench load cases, at cycle 3

@@ -412,3 +412,41 @@ Long run stopped by the time step
 ``make track-long`` on the circuit of 3c03d74 stopped at 34.4 us of 40 us
 with ngspice's "timestep too small" on the supply branch, so the long run has
 no record yet. Its cause has not been found.
+
+CI past its time limit
+----------------------
+
+``.ci/run`` on a clean clone of 7c8dce8 took 14530 s on 8 cores against CI's
+limit of 7200 s, and the link, track, model and flow runs were stopped by
+their time-outs. That machine was about three times slower a core than the one
+behind run C (a calibration run at tt took 436 s alone against about 143 s),
+and with every core busy a whole-circuit run took about 1.7 times its time on
+a free core. The link and track decks held the time step to their print step
+of 50 and 100 ps, and every whole-circuit run evaluated each device at every
+step. These decks now let the step grow to 250 ps between edges and keep the
+print grid, the whole-circuit decks bypass devices whose terminals have not
+moved, and ``comparator_chop`` times its decision with a 50 ps step limit. Run
+alone at tt with signoff's start-up file, a link run took 380 s in place of
+981 s, with an eye of 90.00 mV against 90.02 mV and the same power within 0.1
+uW, and the worst calibration sample of that CI run (ss_cold, sample 4) gave
+the same offsets within 0.1 uV. A track run at tt gave an eye of 88.61 mV
+against 88.64 mV and a centre of 0.36 mV against 0.35 mV. The track and model
+runs got 60 minutes, and the flow 30. In run D (``.ci/run`` on a clean
+clone of 39dff2a) the same machine still took 12662 s, and the flow was
+stopped by its 30-minute time-out after reaching its last step.
+
+The summed run time of run D's folders (``doc/bench_cost.py``) was 1653
+minutes: comparator_chop 684, calibration 385, track 224, the model 155 with
+three decks at a time, comparator_trim 83, link 43, the flow 30 and the rest
+49. The flow's detailed routing alone took 20 minutes with every core busy, so
+the flow now has 60 minutes. ``comparator_chop`` times its decision with a
+200 ps step limit, which cut that step from 13.6 s to 3.3 s alone at ss_hot
+(sample 1) and leaves every trip as it was, because the trips are read before
+it. The benches behind the specification's own rows (calibration to cycle 64,
+link, model, flow, tia_psrr and the short benches) need near 90 minutes of 8
+such cores by themselves. On a machine this slow, CI can end inside 7200 s
+only if the project's mismatch and tracking runs shrink to a small share of
+today's. That has not been done, because it would cut samples or corners from
+rows that gate CI. Run E (``.ci/run`` on a clean clone of b94b29b) exited 0
+after 12261 s on the same machine, with the flow's rows met and 1605 minutes
+of summed run time.

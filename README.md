@@ -101,13 +101,12 @@ the refinement walks.
 | Model acquisition from the dark code | at most 50 us | 62.3 us, pending | tt, ff_cold | model | model |
 | Model samples reaching the clamp | 0 | 3, pending | ff_cold | model | model |
 
-The four model rows are unmet and stand on `signoff/pending`, with the
-attempts and causes recorded in `doc/failures.rst`, so `signoff run
-signoff/artia.toml` ends SIGNOFF OPEN. The model also misses the budgets for
-the centre after a 2 uA dark ramp (3.6 to 5.1 mV against 2 mV) and for the
-steady wander (4 to 5 LSB against 1), because the tracking loop cannot see the
-mean move inside plus or minus the comparator's offset. A trim of the
-comparator's own offset, which would close that zone, is not built.
+In run B, before the comparator trim, the four model rows were unmet, with
+the attempts and causes recorded in `doc/failures.rst`, and the model missed
+the budgets for the centre after a 2 uA dark ramp (3.6 to 5.1 mV against
+2 mV) and for the steady wander (4 to 5 LSB against 1), because the loop could
+not see the mean move inside plus or minus the comparator's offset. Run C's
+figures for the trimmed loop are under "The comparator trim" below.
 
 The loop gain at 1 MHz (`t0` of tia_loop on the extracted core) was 14.6 at tt
 and 12.7 to 20.1 over the corners in the `--release` run at commit 14f8516. The drawn core measures 131.0 x 65.7 um
@@ -121,18 +120,26 @@ schematic". Its notes for `signoff/artia.toml` list only the bias, the DAC and
 the comparator as simulated from their SPICE netlists, and the runs of that
 configuration hold the core's extracted netlist.
 
-`signoff run --release` was last run at commit 14f8516, before the
-background mode, when all three configurations ended SIGNOFF PASS with an
-empty `signoff/pending`. `.ci/run` on a clean clone of commit bbba8f0, with
-../shared beside it and an empty HOME, exited 0 in 1558 s (26 min) on 8
-cores, over the 25 minutes that the background mode allows: 92 tests passed,
-SIGNOFF OPEN for `signoff/artia.toml` (only the four pending model rows
-failed, and all five faults were caught) and SIGNOFF PASS for the other two,
-with the figures of run B at commit 3fcdeaa to the last digit. signoff starts
-the runs in the order of the locked rows, so the tracking runs, about 9 CPU
-minutes each, start only after the 160 runs of those rows. Later commits
-change documents, plots, the plot script and an unkeyed note on `signoff/pending`
-only.
+`signoff run --release` was last run at commit 14f8516, before the background
+mode, when all three configurations ended SIGNOFF PASS with an empty
+`signoff/pending`. The last `.ci/run`, on a clean clone of commit b94b29b (run
+E) with ../shared beside it and an empty HOME, exited 0 after 12261 s (3 h 24
+min) on 8 cores of a machine about three times slower a core than run C's, far
+over CI's limit of 7200 s and the 25 minutes that the background mode allows.
+157 tests passed, `signoff/artia_schematic.toml` and `signoff/tia_core.toml`
+ended SIGNOFF PASS, and `signoff/artia.toml` ended SIGNOFF OPEN with all six
+faults caught. Its only failed rows were the three on `signoff/pending`. Every
+other row was met: the track rows at every corner (eye at least 74.0 mV,
+centre at most 1.14 mV, no errors), the link (eye at least 75.4 mV, no
+errors), the calibration (5.52 mV in cycle 16, 0.94 mV in cycle 64), the
+comparator's residual (at most 0.28 mV) and the flow (setup slack 2.49 ns,
+hold slack 0.171 ns, no violations). Of the run's 1605 minutes of summed run
+time (`doc/bench_cost.py`), the 180 `comparator_chop` runs of the project's
+own mismatch rows took 656, the 40 calibration runs 375 and the five track
+runs 225. The benches behind the specification's rows need near 90 minutes of
+8 such cores by themselves, so on a machine this slow CI ends inside 7200 s
+only if the project's mismatch and tracking runs shrink to a small share of
+today's. No sample count, corner or row has been cut for that.
 
 The datasheet is `doc/datasheet.rst`, the loop design and the model are
 described in `doc/design_notes.rst`, and the crossings in `doc/crossings.rst`.
@@ -176,10 +183,7 @@ The runs made during the design were all at or within their rows:
 
 The trim's step is about 0.25 mV at ss_cold to 0.43 mV at ss_hot, and its range
 at least 15.8 mV each way, from trip-point sweeps of the nominal comparator
-run outside the repository. The bench that measures it (`comparator_trim`),
-and the model of the trimmed loop are not yet in place, the long run on
-transistors (`make track-long`) has not been run, and `signoff/pending` lists
-them.
+run outside the repository.
 
 ## Using it
 
@@ -228,16 +232,16 @@ level sits at 0 V and a one at about -89 mV. The next stage must slice at the
 middle of the eye, and the link testbench slices at the mean of its PRBS7
 waveform.
 
-With `track` high, the refinement follows in the dark: with `chop` high the
-code walks one LSB a vote until the inverted decision flips, and by cycle 62
-it holds the midpoint of the two chop thresholds. `avg` then rises, and every
-54 cycles a tracking test waits 48 cycles for the filter, takes three
-decisions with `chop` low and three with it high, and steps the code when
-both agree. The loop holds the eye's centre near 0 V, so the next stage can
-slice at 0 V. It needs DC-balanced traffic, and reset is for the dark only.
-With `load` high the logic takes `preset` as the code in place of the search
-and the refinement. The datasheet gives the sequence, the range and the
-limits of the loop.
+With `track` high, a dark sequence follows the search: a search of the
+comparator's trim with `chop` high, a walk of the code, then dark tests up to
+cycle 62. In traffic the tests run back to back, each disagreement of the two
+chop states steps the trim, and the code moves only on settled tests, one LSB
+a move once 5 of 7 agree after acquisition. The loop holds the eye's centre
+near 0 V, so the next stage can slice at 0 V. It needs DC-balanced traffic,
+and reset is for the dark only. With `load` high the logic takes the code
+from `preset`, and with `track` high also the trim, in place of the search
+and the dark sequence, at the third rising edge after reset release. The datasheet's "Background mode"
+section gives the sequence, the range and the limits of the loop.
 
 ## Repository
 
