@@ -39,6 +39,10 @@ Cinn inn 0 100f
 Xdut vdd 0 clk en chop avg tsign t5 t4 t3 t2 t1 t0 inp inn q comparator
 
 * Integrate with Gear's method
+* The searches let the step grow to 2.5 ns between clock edges. Against the 0.5 ns step, on
+* 30 samples at ss_hot, a direct trip moved by at most one step of its search (0.016 mV), a
+* filtered trip by at most 0.071 mV and a residual by at most 0.037 mV, and a run took 15%
+* less time.
 .options method=gear bypass=1
 .csparam vhigh={vdd}
 .csparam trim={trim_code}
@@ -110,7 +114,7 @@ while step lt 11
   let level_chop0 = (low_chop0 + high_chop0) / 2
   let level_chop1 = (low_chop1 + high_chop1) / 2
   alter @vdiff[pwl] = [ 0 $&level_chop0 150n $&level_chop0 150.5n $&level_chop1 ]
-  tran 0.5n 320n
+  tran 0.5n 320n 0 2.5n
   meas tran q1 find v(q) at=65n
   meas tran q2 find v(q) at=115n
   meas tran q3 find v(q) at=165n
@@ -158,7 +162,7 @@ while state lt 2
   end
   let preset = guess_gain * level + 2e-3
   alter @vdiff[pwl] = [ 0 $&preset 1n $&level ]
-  tran 0.5n 630n
+  tran 0.5n 630n 0 2.5n
   meas tran first_p find v(xdut.filt_p) at=299n
   meas tran first_n find v(xdut.filt_n) at=299n
   meas tran second_p find v(xdut.filt_p) at=599n
@@ -167,7 +171,7 @@ while state lt 2
   let drift_a = second_p - second_n - start_a
   let preset = guess_gain * level - 2e-3
   alter @vdiff[pwl] = [ 0 $&preset 1n $&level ]
-  tran 0.5n 630n
+  tran 0.5n 630n 0 2.5n
   meas tran first_p find v(xdut.filt_p) at=299n
   meas tran first_n find v(xdut.filt_n) at=299n
   meas tran second_p find v(xdut.filt_p) at=599n
@@ -232,7 +236,7 @@ while step lt 6
   let level = (low_chop0 + high_chop0) / 2
   let preset = steady_chop0 + gain_chop0 * (level - level_chop0)
   alter @vdiff[pwl] = [ 0 $&preset 1n $&level ]
-  tran 0.5n 170n
+  tran 0.5n 170n 0 2.5n
   meas tran q1 find v(q) at=65n
   meas tran q2 find v(q) at=115n
   meas tran q3 find v(q) at=165n
@@ -251,7 +255,7 @@ while step lt 6
   let level = (low_chop1 + high_chop1) / 2
   let preset = steady_chop1 + gain_chop1 * (level - level_chop1)
   alter @vdiff[pwl] = [ 0 $&preset 1n $&level ]
-  tran 0.5n 320n
+  tran 0.5n 320n 0 2.5n
   meas tran q4 find v(q) at=215n
   meas tran q5 find v(q) at=265n
   meas tran q6 find v(q) at=315n

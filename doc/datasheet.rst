@@ -83,9 +83,10 @@ the calibration logic is the module ``offset_calibration`` in
        background loop
    * - load, preset[13:0]
      - logic input
-     - load high takes preset in place of the dark sequence, as a restore
-       after power-up: preset[6] and preset[5:0] are the code's sign and
-       magnitude, preset[13] and preset[12:7] the trim's; static
+     - load high takes preset in place of the search and the dark sequence,
+       as a restore after power-up: preset[6] and preset[5:0] are the code's
+       sign and magnitude, and with track high preset[13] and preset[12:7]
+       the trim's; static
 
 Operating conditions
 --------------------
@@ -579,11 +580,11 @@ disagrees ends acquisition. Once the step is one LSB, the code moves one LSB
 only when 5 of 7 counted tests agree in direction, which keeps a single noisy
 test from moving it. Code and trim clamp at plus and minus 63 and never wrap.
 
-With load high the logic skips the dark sequence, takes the code and the trim
-from preset at the third rising edge after reset release, the first after the
-reset synchroniser, and raises done. With track low the code is then held and
-the trim stays at zero, and with track high tracking starts from them with
-one-LSB steps.
+With load high the logic skips the search and the dark sequence. At the third
+rising edge after reset release, the first after the reset synchroniser, it
+takes the code from preset and raises done. With track low the code is then
+held and the trim stays at zero. With track high it also takes the trim from
+preset, and tracking starts from them with one-LSB steps.
 
 Reset is for the dark only. A reset during traffic reruns the search and the
 dark sequence on live data, and the code they leave is wrong until tracking
