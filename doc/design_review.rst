@@ -321,11 +321,12 @@ column.
    * - 34
      - CI over its bound.
      - serious
-     - load restores the trim so that ``track`` starts converged; link and
-       track let the step grow between edges, and the whole-circuit decks
-       bypass idle devices (``doc/failures.rst``).
-     - run E took 3 h 24 min on 8 slower cores, over the bound, with
-       comparator_chop 656 of its 1605 summed minutes (``signoff/pending``)
+     - load restores the trim so that ``track`` starts converged; link,
+       track and comparator_chop's searches let the step grow between edges,
+       and the whole-circuit decks bypass idle devices
+       (``doc/failures.rst``).
+     - run F took 2 h 2 min on 8 cores, over the bound, with
+       comparator_chop 323 of its 949 summed minutes (``signoff/pending``)
    * - 35
      - The chopped residual sat on its 0.5 mV row at ss_hot.
      - minor

@@ -450,3 +450,15 @@ today's. That has not been done, because it would cut samples or corners from
 rows that gate CI. Run E (``.ci/run`` on a clean clone of b94b29b) exited 0
 after 12261 s on the same machine, with the flow's rows met and 1605 minutes
 of summed run time.
+
+``comparator_chop``'s searches now let the step grow to 2.5 ns between clock
+edges. On 30 samples at ss_hot, run with and without the change side by side
+(``signoff sim signoff/artia.toml comparator_chop --corner ss_hot --at
+trim_code=0``), a run took 15% less time, a direct trip moved by at most one
+step of its search (0.016 mV), a filtered trip by at most 0.071 mV and a
+residual by at most 0.037 mV. Run F (``.ci/run`` on a clean clone of 8a24511)
+exited 0 after 7343 s on 8 cores, still over 7200 s, with 949 minutes of
+summed run time: comparator_chop 323, calibration 240, track 151 and the model
+98. Its cores were faster than run E's (pytest took 30.5 s against 41.2 s, and
+the 40 calibration runs 240 minutes against 375), so most of the gain came
+from the machine.

@@ -122,24 +122,22 @@ configuration hold the core's extracted netlist.
 
 `signoff run --release` was last run at commit 14f8516, before the background
 mode, when all three configurations ended SIGNOFF PASS with an empty
-`signoff/pending`. The last `.ci/run`, on a clean clone of commit b94b29b (run
-E) with ../shared beside it and an empty HOME, exited 0 after 12261 s (3 h 24
-min) on 8 cores of a machine about three times slower a core than run C's, far
-over CI's limit of 7200 s and the 25 minutes that the background mode allows.
-157 tests passed, `signoff/artia_schematic.toml` and `signoff/tia_core.toml`
-ended SIGNOFF PASS, and `signoff/artia.toml` ended SIGNOFF OPEN with all six
-faults caught. Its only failed rows were the three on `signoff/pending`. Every
-other row was met: the track rows at every corner (eye at least 74.0 mV,
-centre at most 1.14 mV, no errors), the link (eye at least 75.4 mV, no
-errors), the calibration (5.52 mV in cycle 16, 0.94 mV in cycle 64), the
-comparator's residual (at most 0.28 mV) and the flow (setup slack 2.49 ns,
-hold slack 0.171 ns, no violations). Of the run's 1605 minutes of summed run
-time (`doc/bench_cost.py`), the 180 `comparator_chop` runs of the project's
-own mismatch rows took 656, the 40 calibration runs 375 and the five track
-runs 225. The benches behind the specification's rows need near 90 minutes of
-8 such cores by themselves, so on a machine this slow CI ends inside 7200 s
-only if the project's mismatch and tracking runs shrink to a small share of
-today's. No sample count, corner or row has been cut for that.
+`signoff/pending`. The last `.ci/run`, on a clean clone of commit 8a24511 (run
+F) with ../shared beside it and an empty HOME, exited 0 after 7343 s (2 h 2
+min) on 8 cores, over CI's limit of 7200 s and the 25 minutes that the
+background mode allows. 157 tests passed, `signoff/artia_schematic.toml` and
+`signoff/tia_core.toml` ended SIGNOFF PASS, and `signoff/artia.toml` ended
+SIGNOFF OPEN with all six faults caught. Its only failed rows were the three on
+`signoff/pending`. Every other row was met: the track rows at every corner
+(eye at least 74.0 mV, centre at most 1.14 mV, no errors), the link (eye at
+least 75.4 mV, no errors), the calibration (5.52 mV in cycle 16, 0.94 mV in
+cycle 64), the comparator's residual (at most 0.29 mV) and the flow (setup
+slack 2.49 ns, hold slack 0.171 ns, no violations). Of the run's 949 minutes
+of summed run time (`doc/bench_cost.py`), the 180 `comparator_chop` runs of
+the project's own mismatch rows took 323, the 40 calibration runs 240, the
+five track runs 151 and the model 98. The benches behind the specification's
+rows took about 430 of the 949. No sample count, corner or row has been cut
+to shorten the run.
 
 The datasheet is `doc/datasheet.rst`, the loop design and the model are
 described in `doc/design_notes.rst`, and the crossings in `doc/crossings.rst`.
@@ -240,8 +238,9 @@ a move once 5 of 7 agree after acquisition. The loop holds the eye's centre
 near 0 V, so the next stage can slice at 0 V. It needs DC-balanced traffic,
 and reset is for the dark only. With `load` high the logic takes the code
 from `preset`, and with `track` high also the trim, in place of the search
-and the dark sequence, at the third rising edge after reset release. The datasheet's "Background mode"
-section gives the sequence, the range and the limits of the loop.
+and the dark sequence, at the third rising edge after reset release. The
+datasheet's "Background mode" section gives the sequence, the range and the
+limits of the loop.
 
 ## Repository
 
