@@ -5,8 +5,8 @@ artia offset calibration after reset
 * search and refinement, on the 20 MHz clock
 .param clock_period=50e-9 track_on=1 load_on=0 preset_sign=0 preset_code=0 preset_trim_sign=0 preset_trim=0
 
-* Skip the evaluation of devices whose terminals have not moved
-.options bypass=1
+* Skip the evaluation of devices whose terminals have not moved, and factor with KLU
+.options bypass=1 klu
 
 .control
 set num_threads=1

@@ -14,8 +14,8 @@ artia tracking in PRBS7 traffic from a loaded code
 * photodiode current, 0 to 50 uA
 Gpd inn inp pattern 0 {one_current}
 
-* Skip the evaluation of devices whose terminals have not moved
-.options bypass=1
+* Skip the evaluation of devices whose terminals have not moved, and factor with KLU
+.options bypass=1 klu
 
 .control
 set num_threads=1
