@@ -462,3 +462,18 @@ summed run time: comparator_chop 323, calibration 240, track 151 and the model
 98. Its cores were faster than run E's (pytest took 30.5 s against 41.2 s, and
 the 40 calibration runs 240 minutes against 375), so most of the gain came
 from the machine.
+
+The calibration, link and track decks now factor their matrix with KLU in place
+of Sparse. Run F's decks were run again outside CI with signoff's start-up
+file, several at a time on 8 cores. At tt a calibration run (sample 1) took 258
+s of CPU with KLU against 382 s, with the same offsets within 0.3 uV, a link
+run 261 s against 369 s, with an eye of 90.000 mV against 90.004 mV, and a
+track run 1165 s against 1590 s, with an eye of 88.627 mV against 88.611 mV and
+a centre of 0.277 mV against 0.363 mV, read at a phase 25 ps earlier. With KLU,
+the calibration runs at ss_hot (sample 1), ss_cold (sample 4) and ff_cold
+(sample 1) gave run F's offsets within 1.2 uV, the link at ff_cold its eye
+within 0.002 mV, and the track runs at ff_cold, ss_cold, ss_hot and on the
+carry its eyes within 0.07 mV and its centres within 0.01 mV, with the same
+code steps. ``comparator_chop``'s deck holds about a hundred devices, took
+longer with KLU and keeps Sparse. Without signoff's start-up file the same
+decks give other figures and run faster, so every comparison here uses it.
