@@ -323,10 +323,10 @@ column.
      - serious
      - load restores the trim so that ``track`` starts converged; link,
        track and comparator_chop's searches let the step grow between edges,
-       and the whole-circuit decks bypass idle devices
+       and the whole-circuit decks bypass idle devices and factor with KLU
        (``doc/failures.rst``).
-     - run F took 2 h 2 min on 8 cores, over the bound, with
-       comparator_chop 323 of its 949 summed minutes (``signoff/pending``)
+     - run G took 1 h 44 min on 8 cores, over the bound, with
+       comparator_chop 272 of its 793 summed minutes (``signoff/pending``)
    * - 35
      - The chopped residual sat on its 0.5 mV row at ss_hot.
      - minor

@@ -477,3 +477,11 @@ carry its eyes within 0.07 mV and its centres within 0.01 mV, with the same
 code steps. ``comparator_chop``'s deck holds about a hundred devices, took
 longer with KLU and keeps Sparse. Without signoff's start-up file the same
 decks give other figures and run faster, so every comparison here uses it.
+
+``.ci/run`` on a clean clone of 8f2f7d8 (run G), with KLU in the three
+decks, exited 0 after 6221 s on 8 cores, under CI's 7200 s but still far over
+25 minutes. Every figure that the README gave for run F came out the same at
+the README's rounding. Of its 793 minutes of summed run time, comparator_chop
+took 272, calibration 198, track 116 and the model 93. pytest took 45.6 s
+against run F's 30.5 s, yet the chop runs, whose deck is the same, took 272
+minutes against 323, so pytest's time is a poor gauge of a machine's speed.

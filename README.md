@@ -122,9 +122,9 @@ configuration hold the core's extracted netlist.
 
 `signoff run --release` was last run at commit 14f8516, before the background
 mode, when all three configurations ended SIGNOFF PASS with an empty
-`signoff/pending`. The last `.ci/run`, on a clean clone of commit 8a24511 (run
-F) with ../shared beside it and an empty HOME, exited 0 after 7343 s (2 h 2
-min) on 8 cores, over CI's limit of 7200 s and the 25 minutes that the
+`signoff/pending`. The last `.ci/run`, on a clean clone of commit 8f2f7d8 (run
+G) with ../shared beside it and an empty HOME, exited 0 after 6221 s (1 h 44
+min) on 8 cores, under CI's limit of 7200 s but over the 25 minutes that the
 background mode allows. 157 tests passed, `signoff/artia_schematic.toml` and
 `signoff/tia_core.toml` ended SIGNOFF PASS, and `signoff/artia.toml` ended
 SIGNOFF OPEN with all six faults caught. Its only failed rows were the three on
@@ -132,11 +132,11 @@ SIGNOFF OPEN with all six faults caught. Its only failed rows were the three on
 (eye at least 74.0 mV, centre at most 1.14 mV, no errors), the link (eye at
 least 75.4 mV, no errors), the calibration (5.52 mV in cycle 16, 0.94 mV in
 cycle 64), the comparator's residual (at most 0.29 mV) and the flow (setup
-slack 2.49 ns, hold slack 0.171 ns, no violations). Of the run's 949 minutes
+slack 2.49 ns, hold slack 0.171 ns, no violations). Of the run's 793 minutes
 of summed run time (`doc/bench_cost.py`), the 180 `comparator_chop` runs of
-the project's own mismatch rows took 323, the 40 calibration runs 240, the
-five track runs 151 and the model 98. The benches behind the specification's
-rows took about 430 of the 949. No sample count, corner or row has been cut
+the project's own mismatch rows took 272, the 40 calibration runs 198, the
+five track runs 116 and the model 93. The benches behind the specification's
+rows took about 370 of the 793. No sample count, corner or row has been cut
 to shorten the run.
 
 The datasheet is `doc/datasheet.rst`, the loop design and the model are
