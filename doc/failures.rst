@@ -483,5 +483,5 @@ decks, exited 0 after 6221 s on 8 cores, under CI's 7200 s but still far over
 25 minutes. Every figure that the README gave for run F came out the same at
 the README's rounding. Of its 793 minutes of summed run time, comparator_chop
 took 272, calibration 198, track 116 and the model 93. pytest took 45.6 s
-against run F's 30.5 s, yet the chop runs, whose deck is the same, took 272
-minutes against 323, so pytest's time is a poor gauge of a machine's speed.
+against run F's 30.5 s, yet the chop runs, on the same deck, took less than
+run F's 323 minutes, so pytest's time is a poor gauge of a machine's speed.
